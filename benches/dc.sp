@@ -1,0 +1,35 @@
+espgmc dc gain, code 16
+.include circuits/espgmc_biquad1.spice
+.include circuits/espgmc_biquad2.spice
+.include circuits/espgmc.spice
+
+vdd vdd 0 {vdd}
+ven en 0 pwl(0 0 10n 0 10.1n {vdd})
+
+* +-50 mV differential step at 1 us, 200 ohm source
+vip sp 0 pwl(0 1.025 1u 1.025 1.0001u 0.975)
+vin sn 0 pwl(0 0.975 1u 0.975 1.0001u 1.025)
+rsp sp inp 200
+rsn sn inn 200
+
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 {vdd}
+
+xdut inp inn outp outn en t0 t1 t2 t3 t4 vdd 0 espgmc
+clp outp 0 150f
+cln outn 0 150f
+
+.control
+set num_threads=1
+tran 0.5n 2u
+let out = v(outp) - v(outn)
+meas tran out_high avg out from=0.8u to=1u
+meas tran out_low avg out from=1.8u to=2u
+let gain = (out_high - out_low) / 0.1
+let gain_db = 20 * log10(abs(gain))
+echo "gain_db = $&gain_db"
+.endc
+.end

@@ -1,0 +1,72 @@
+espgmc_bias start-up from power-down
+
+.param ten=400n
+vdd vdd 0 {vdd}
+vss vss 0 0
+ven en 0 pwl(0 0 {ten} 0 {ten+0.1n} {vdd})
+
+xbias en vbn vbc vbp vcm vbb pd vdd vss espgmc_bias
+
+* line loads
+* The bins stop near 1000 um, so each load is split in equal halves or thirds.
+xlbn1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=600 l=2 ad=174 as=174 pd=1200.58 ps=1200.58
+xlbn2 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=600 l=2 ad=174 as=174 pd=1200.58 ps=1200.58
+xlbc1 vss vbc vss vss sky130_fd_pr__nfet_01v8 w=700 l=0.5 ad=203 as=203 pd=1400.58 ps=1400.58
+xlbc2 vss vbc vss vss sky130_fd_pr__nfet_01v8 w=700 l=0.5 ad=203 as=203 pd=1400.58 ps=1400.58
+xlbc3 vss vbc vss vss sky130_fd_pr__nfet_01v8 w=700 l=0.5 ad=203 as=203 pd=1400.58 ps=1400.58
+xlbp1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=525 l=2 ad=152.25 as=152.25 pd=1050.58 ps=1050.58
+xlbp2 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=525 l=2 ad=152.25 as=152.25 pd=1050.58 ps=1050.58
+xlbb vss vbb vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xlcm vss vcm vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+
+.control
+set num_threads=1
+save v(en) v(vbn) v(vbc) v(vbp) v(vcm) v(vbb) v(pd) v(xbias.rs) v(xbias.tail) v(xbias.bst) i(vdd)
+tran 0.1n 1900n 0 0.1n
+let t_en = 400e-9
+let n = length(time) - 1
+
+* the reference current is read as the voltage across the multiplier resistor
+wrdata startup.txt v(xbias.rs) v(en)
+
+* line settling, last sample outside 1 percent of the final value
+let after = time gt t_en
+let y = v(vbn)
+let vbn_settle_ns = (vecmax((abs(y - y[n]) gt 0.01 * abs(y[n])) * after * time) - t_en) * 1e9
+let vbn_settle_ns = abs((vbn_settle_ns gt 0) * vbn_settle_ns)
+let y = v(vbc)
+let vbc_settle_ns = (vecmax((abs(y - y[n]) gt 0.01 * abs(y[n])) * after * time) - t_en) * 1e9
+let vbc_settle_ns = abs((vbc_settle_ns gt 0) * vbc_settle_ns)
+let y = v(vbp)
+let vbp_settle_ns = (vecmax((abs(y - y[n]) gt 0.01 * abs(y[n])) * after * time) - t_en) * 1e9
+let vbp_settle_ns = abs((vbp_settle_ns gt 0) * vbp_settle_ns)
+let y = v(vcm)
+let vcm_settle_ns = (vecmax((abs(y - y[n]) gt 0.01 * abs(y[n])) * after * time) - t_en) * 1e9
+let vcm_settle_ns = abs((vcm_settle_ns gt 0) * vcm_settle_ns)
+let y = v(vbb)
+let vbb_settle_ns = (vecmax((abs(y - y[n]) gt 0.01 * abs(y[n])) * after * time) - t_en) * 1e9
+let vbb_settle_ns = abs((vbb_settle_ns gt 0) * vbb_settle_ns)
+
+* wake boost pulse
+let boosting = (v(xbias.bst) gt 0.5 * v(en)) * after
+let boost_ns = (vecmax(boosting * time) - vecmin(boosting * time + (1 - boosting))) * 1e9
+
+* supply current, 300 ns windows before the edge and at the end of the run
+let off_window = (time gt t_en - 310n) * (time lt t_en - 10n)
+let on_window = time gt time[n] - 300n
+let idd_off_ua = -1e6 * mean(i(vdd) * off_window) / mean(off_window)
+let idd_on_ua = -1e6 * mean(i(vdd) * on_window) / mean(on_window)
+
+* final line voltages
+let vrs_mv = 1e3 * v(xbias.rs)[n]
+let vbn_v = v(vbn)[n]
+let vbc_v = v(vbc)[n]
+let vbp_v = v(vbp)[n]
+let vcm_v = v(vcm)[n]
+let vbb_v = v(vbb)[n]
+let tail_vds_v = v(xbias.tail)[n]
+
+print vbn_settle_ns vbc_settle_ns vbp_settle_ns vcm_settle_ns vbb_settle_ns boost_ns
+print idd_on_ua idd_off_ua vrs_mv vbn_v vbc_v vbp_v vcm_v vbb_v tail_vds_v
+.endc
+.end

@@ -1,0 +1,144 @@
+.subckt espgmc_bias EN VBN VBC VBP VCM VBB PD VDD VSS
+
+* enable
+xpdn PD EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives every clamp gate
+xpdp PD EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives every clamp gate
+xonn on PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos clamps and timer
+xonp on PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, low leakage in power-down
+
+* beta multiplier
+xm1 nm nm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion at 20 uA
+xm2a pm nm rs VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four copies of xm1
+xm2b pm nm rs VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four copies of xm1
+xm2c pm nm rs VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four copies of xm1
+xm2d pm nm rs VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four copies of xm1
+xrs rs VSS VSS sky130_fd_pr__res_high_po w=1 l=26 $ sets if = 20 uA at tt
+xm3 nm pm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, light line
+xm4 pm pm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, light line
+
+* start-up
+* The enable edge couples kick high, xsu then pulls pm and nm together until nm turns xss on.
+* Nothing holds kick up afterwards, so the branch draws no current once the multiplier runs.
+xcs kick on sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 70 fF, kick reaches 0.8 vdd
+xsu pm kick nm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick strength
+xsr kick PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xss kick nm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lets the loop latch first
+
+* mirror lines
+xfn ng pm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times xm4
+xng ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 60 uA, wide enough to avoid narrow-width shift
+xfp pg nm VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times xm1
+xpg pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 uA
+
+* vbn
+xsn VBN pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20.93 l=0.5 ad=6.0697 as=6.0697 pd=42.44 ps=42.44 $ 12 if, trimmed for drain voltage
+xdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 12 tf
+
+* vbb
+xsb VBB pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.38 l=0.5 ad=0.9802 as=0.9802 pd=7.34 ps=7.34 $ 2 if, trimmed for drain voltage
+xdb VBB VBB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 tf
+
+* vbp
+xkp VBP ng VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 11 if, trimmed for drain voltage
+xrp VDD sp VDD sky130_fd_pr__res_high_po w=11 l=28 $ 11 lf resistors
+xdp VBP VBP sp VDD sky130_fd_pr__pfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.58 ps=220.58 $ 11 lf
+
+* vbc
+* The sources run near weak inversion because vbc leaves them about 0.25 V at ss_cold.
+xkc pc ng VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2 if
+xpc pc pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low overdrive
+xsc VBC pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ 4 if, trimmed for drain voltage
+xdc VBC VBC xc VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 4 cf
+xlc xc xc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ puts cf source near 0.58 V
+
+* vcm replica
+* The amplifier moves vcm until the replica tail sits at 0.36 vbn, about 0.27 V at every corner.
+xrt VBN tref VSS sky130_fd_pr__res_high_po w=0.5 l=105.6 $ divider, 6 uA
+xrb tref VSS VSS sky130_fd_pr__res_high_po w=0.5 l=59.2 $ divider ratio 0.36
+xcr VDD VBC xr VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ cf
+xpr xr VCM tail VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ pf
+xtr tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tf
+xst ft pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA
+xft VSS tail ft VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift for the nmos pair
+xsf fr pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA
+xfr VSS tref fr VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift for the nmos pair
+xot ot ng VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 40 uA, sets vcm slew
+xoa VCM ft ot VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xob om fr ot VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoc om om VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xod VCM om VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wake timer
+xrd on td VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ about 80 kohm, with xcd 50 ns at tt
+xcd td VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
+xtd td PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets xcd in under 1 ns
+xtn tdn td VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp tdn td VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbn1 bstb on bx VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbn2 bx tdn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp1 bstb on VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp2 bstb tdn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbsn bst bstb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the boost switches
+xbsp bst bstb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, low leakage in power-down
+
+* Each boost branch is a complete copy of its line reference at four times the current,
+* joined to the line by a switch. The switch carries almost no current when the line has
+* settled and opens before the branch current stops, so the line does not step.
+
+* vbn boost
+xgnn pnb bst pg VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgnp pnb bstb pg VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhn pnb bst VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after xwn opens
+xsnb bn pnb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=83.72 l=0.5 ad=24.2788 as=24.2788 pd=168.02 ps=168.02 $ four times xsn
+xdnb bn bn VSS VSS sky130_fd_pr__nfet_01v8 w=384 l=2 ad=111.36 as=111.36 pd=768.58 ps=768.58 $ four times xdn
+xwn bn bst VBN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 mA while slewing
+
+* vbb boost
+xgbn pbb bst pg VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgbp pbb bstb pg VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhb pbb bst VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after xwb opens
+xsbb bb pbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13.52 l=0.5 ad=3.9208 as=3.9208 pd=27.62 ps=27.62 $ four times xsb
+xdbb bb bb VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ four times xdb
+xwb bb bst VBB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vbp boost
+xgpn nmb bst ng VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgpp nmb bstb ng VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhp nmb bstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after the switch opens
+xkpb bp nmb VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=0.5 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ four times xkp
+xrpb VDD spb VDD sky130_fd_pr__res_high_po w=44 l=28 $ four times xrp
+xdpb bp bp spb VDD sky130_fd_pr__pfet_01v8_lvt w=440 l=2 ad=127.6 as=127.6 pd=880.58 ps=880.58 $ four times xdp
+xwpn bp bst VBP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ vbp runs from vdd to 0.5 V
+xwpp bp bstb VBP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ vbp runs from vdd to 0.5 V
+
+* vbc boost
+xgcn pcb bst pc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgcp pcb bstb pc VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhc pcb bst VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after the switch opens
+xscb bc pcb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=0.5 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ four times xsc
+xdcb bc bc xcb VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ four times xdc
+xlcb xcb xcb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ four times xlc
+xwcn bc bst VBC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ passes vbc below 1 V
+xwcp bc bstb VBC VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ passes vbc near 1.35 V
+
+* power-down clamps
+xqn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 pF line in about 5 ns
+xqc VBC PD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 pF line
+xqb VBB PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3 pF line
+xqm VCM PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light line
+xqp VBP on VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 pF line
+xqpm pm on VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqpc pc on VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqpg pg on VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqnm nm PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqng ng PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* parasitic estimates
+cwn VBN VSS 300f $ wire estimate
+cwc VBC VSS 300f $ wire estimate
+cwp VBP VSS 300f $ wire estimate
+cwb VBB VSS 100f $ wire estimate
+cwm VCM VSS 100f $ wire estimate
+cwd PD VSS 100f $ wire estimate
+cbp on VSS 10f $ bottom-plate estimate of xcs
+.ends espgmc_bias

@@ -1,0 +1,33 @@
+.subckt espgmc_biquad1 INP INN OUTP OUTN B0 B1 B2 B3 B4 VBN VBC VBP VCM PD VDD VSS
+
+* two-integrator loop, X = (XP XN), Y = (OUTP OUTN)
+xgin INP INN XP XN CMCX VBN VBC VBP VDD VSS espgmc_gm   ; input, dc gain gm1/gm3
+xgfwd XP XN OUTP OUTN CMCY VBN VBC VBP VDD VSS espgmc_gm   ; x to y integrator
+xgfb OUTP OUTN XN XP CMCX VBN VBC VBP VDD VSS espgmc_gm   ; y to x, crossed for negative feedback
+xgq XP XN XN XP CMCX VBN VBC VBP VDD VSS espgmc_gmq1   ; damping, 1/Q1 = 0.765
+
+* common mode
+xcmx XP XN VCM CMCX VBN PD VDD VSS espgmc_cmfb
+xcmy OUTP OUTN VCM CMCY VBN PD VDD VSS espgmc_cmfb
+
+* trim banks
+xtrimx XP XN B0 B1 B2 B3 B4 VSS espgmc_trim
+xtrimy OUTP OUTN B0 B1 B2 B3 B4 VSS espgmc_trim
+
+* fixed capacitance, equal total on all four nodes
+xmosxp VSS XP VSS VSS sky130_fd_pr__nfet_01v8 w=71 l=2 ad=20.59 as=20.59 pd=142.58 ps=142.58   ; gate oxide, short l keeps the channel resistance low
+xmosxn VSS XN VSS VSS sky130_fd_pr__nfet_01v8 w=71 l=2 ad=20.59 as=20.59 pd=142.58 ps=142.58
+xmosyp VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=83 l=2 ad=24.07 as=24.07 pd=166.58 ps=166.58   ; y carries fewer device terminals
+xmosyn VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=83 l=2 ad=24.07 as=24.07 pd=166.58 ps=166.58
+xmimxp XP VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6   ; fixed mim, does not follow the mos corners
+xmimxn XN VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+xmimyp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+xmimyn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+cwxp XP VSS 20f   ; wire estimate
+cwxn XN VSS 20f   ; wire estimate
+cwyp OUTP VSS 20f   ; wire estimate
+cwyn OUTN VSS 20f   ; wire estimate
+cwcx CMCX VSS 10f   ; wire estimate
+cwcy CMCY VSS 10f   ; wire estimate
+
+.ends espgmc_biquad1

@@ -1,0 +1,187 @@
+"""Trimmed command benches of the whole filter: response, trim, noise, distortion.
+
+Each run loads the filter once in one ngspice session, trims it at 27 C by
+the AC search below, then measures at the temperature that sign-off set.
+Figures are printed as `name = value`; any simulation or measurement failure
+exits non-zero.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .session import Session, SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["circuits/espgmc_biquad1.spice", "circuits/espgmc_biquad2.spice", "circuits/espgmc.spice"]
+CODES = range(32)
+TRIM_TEMP = 27.0
+TARGET_HZ = 50e6
+TONE_HZ = 10e6
+TONE_AMPLITUDE = 0.075
+
+
+def harness(header, netlist, vdd):
+    includes = [f".include {header}", f".include {netlist}"]
+    includes += [f".include {ROOT / level}" for level in LEVELS]
+    return "\n".join([
+        "espgmc trimmed bench",
+        *includes,
+        # supplies and enable
+        f"vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        f"ven en 0 {vdd}",
+        # 200 ohm source at 1.0 V common mode
+        f"vip sp 0 dc 1.0 ac 0.5 sin(1.0 {TONE_AMPLITUDE} {TONE_HZ:g})",
+        f"vin sn 0 dc 1.0 ac -0.5 sin(1.0 {-TONE_AMPLITUDE} {TONE_HZ:g})",
+        "rsp sp inp 200",
+        "rsn sn inn 200",
+        # trim pins
+        *[f"vt{bit} t{bit} 0 0" for bit in range(5)],
+        "xdut inp inn outp outn en t0 t1 t2 t3 t4 vdd vss espgmc",
+        # limiting amplifier input
+        "clp outp 0 150f",
+        "cln outn 0 150f",
+        ".end",
+    ])
+
+
+class Filter:
+    """The whole filter in one session, with its trim pins."""
+
+    def __init__(self):
+        try:
+            header = os.environ["SIGNOFF_HEADER"]
+            netlist = os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SystemExit(f"sign-off variable {missing} is not set")
+        self.spice = Session()
+        self.spice.load(harness(header, netlist, self.vdd))
+
+    def set_code(self, code):
+        for bit in range(5):
+            level = self.vdd if (code >> bit) & 1 else 0.0
+            self.spice.command(f"alter vt{bit} dc={level:g}")
+
+    def response(self):
+        temp = self.spice.analysis("ac dec 100 1e5 1e9")
+        freq = self.spice.vector("frequency").real
+        gain = np.abs(self.spice.vector("v(outp)") - self.spice.vector("v(outn)"))
+        return temp, freq, gain
+
+    def check_bias(self, analysis="op"):
+        # a self-biased reference can sit at zero current in an operating point
+        if analysis:
+            self.spice.analysis(analysis)
+        vbn = self.spice.vector("v(xdut.vbn)").real[-1]
+        if not 0.3 < vbn < self.vdd - 0.3:
+            raise SpiceError(f"bias is not running: VBN = {vbn:.3f} V")
+
+
+def trim_search(filt):
+    """AC of every code at 27 C; returns the code nearest 50 MHz and fc by code."""
+    filt.spice.temperature(TRIM_TEMP)
+    filt.check_bias()
+    fc_by_code = []
+    for code in CODES:
+        filt.set_code(code)
+        temp, freq, gain = filt.response()
+        if abs(temp - TRIM_TEMP) > 1e-6:
+            raise SpiceError(f"trim search ran at {temp} C")
+        fc_by_code.append(measure.corner_frequency(freq, gain))
+    code = measure.nearest_code(fc_by_code, TARGET_HZ)
+    filt.set_code(code)
+    filt.spice.temperature(filt.temp)
+    return code, fc_by_code
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_response(filt):
+    code, _ = trim_search(filt)
+    temp, freq, gain = filt.response()
+    fc = measure.corner_frequency(freq, gain)
+    return {
+        "trim_code": code,
+        "trim_temp_c": TRIM_TEMP,
+        "measure_temp_c": temp,
+        "fc_mhz": fc / 1e6,
+        "fc_error_pct": abs(fc / TARGET_HZ - 1) * 100,
+        "deviation_db": measure.butterworth_deviation_db(freq, gain),
+        "stopband_db": measure.stopband_db(freq, gain),
+        "dc_gain_db": 20 * np.log10(gain[0]),
+    }
+
+
+def run_trim(filt):
+    code, fc_by_code = trim_search(filt)
+    code0_mhz, code31_mhz = measure.trim_reach_mhz(fc_by_code)
+    return {
+        "trim_code": code,
+        "trim_temp_c": TRIM_TEMP,
+        "step_max_pct": measure.step_max_pct(fc_by_code),
+        "fc_code0_mhz": code0_mhz,
+        "fc_code31_mhz": code31_mhz,
+    }
+
+
+def run_noise(filt):
+    code, _ = trim_search(filt)
+    # KLU breaks .noise, so the default solver stays
+    temp = filt.spice.analysis("noise v(outp,outn) vip dec 50 1e6 100e6")
+    plot = filt.spice.latest_plot("Noise Spectral Density Curves")
+    freq = filt.spice.vector(f"{plot}.frequency").real
+    density = filt.spice.vector(f"{plot}.onoise_spectrum").real
+    return {
+        "trim_code": code,
+        "measure_temp_c": temp,
+        "noise_uv": measure.integrated_noise_uv(freq, density),
+    }
+
+
+def run_distortion(filt):
+    code, _ = trim_search(filt)
+    periods = 20
+    start = 300e-9
+    stop = start + periods / TONE_HZ
+    temp = filt.spice.analysis(f"tran 0.1n {stop:g} 0 0.1n")
+    filt.check_bias(analysis=None)
+    time = filt.spice.vector("time").real
+    out = filt.spice.vector("v(outp)").real - filt.spice.vector("v(outn)").real
+    return {
+        "trim_code": code,
+        "measure_temp_c": temp,
+        "hd3_dbc": measure.hd3_dbc(time, out, TONE_HZ, periods=periods, t_start=start),
+    }
+
+
+BENCHES = {
+    "response": run_response,
+    "trim": run_trim,
+    "noise": run_noise,
+    "distortion": run_distortion,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m espgmc.benches {{{','.join(BENCHES)}}}")
+    try:
+        report(BENCHES[argv[0]](Filter()))
+    except (SpiceError, ValueError) as failure:
+        print(f"{argv[0]} failed: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
