@@ -100,6 +100,12 @@ def trim_search(filt):
     return code, fc_by_code
 
 
+def save(name, columns, header):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        np.savetxt(Path(folder) / name, np.column_stack(columns), header=header)
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -109,6 +115,7 @@ def run_response(filt):
     code, _ = trim_search(filt)
     temp, freq, gain = filt.response()
     fc = measure.corner_frequency(freq, gain)
+    save("response.txt", [freq, gain], "frequency_hz gain")
     return {
         "trim_code": code,
         "trim_temp_c": TRIM_TEMP,
@@ -123,6 +130,7 @@ def run_response(filt):
 
 def run_trim(filt):
     code, fc_by_code = trim_search(filt)
+    save("trim.txt", [np.arange(len(fc_by_code)), fc_by_code], "code fc_hz")
     code0_mhz, code31_mhz = measure.trim_reach_mhz(fc_by_code)
     return {
         "trim_code": code,
