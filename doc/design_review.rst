@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan of espgmc was reviewed before any design work, and the cases below were found by working concrete
+examples through it. Each was fixed in the plan or rejected. The table names the bench, row or test that
+covers each finding and the figure that the first release gave. Unless another run is named, figures come
+from the schematic in the whole sign-off run of the first release (``signoff run signoff/espgmc.toml -j 8``),
+whose values are in ``build/signoff/espgmc/spec/values.csv`` after the run.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure
+   * - 1
+     - Tails of Gm3 and the second section fall into triode at ss_cold when VCM may sit anywhere in
+       1.0 +- 0.1 V, costing 0.44 to 0.71 dB of section gain.
+     - blocker
+     - VCM from a pair-and-tail replica that holds every tail at 0.27 V, tails at 0.15 V overdrive.
+     - ``startup`` prints the replica tail voltage: 0.269, 0.260 and 0.283 V at tt, ss_cold and ff_hot.
+       ``dc_gain`` -0.31 dB at ss_cold and -0.27 dB at ff_hot. The crossing runs belong to the second
+       release.
+   * - 2
+     - Bias lines of about 20 pF slew from their clamps and take 80 to 110 ns to settle at ss_cold.
+     - blocker
+     - Boost branch of four times the reference for a timed pulse after each rising EN.
+     - ``bias_startup`` 31.2, 44.6 and 66.3 ns. ``wake`` 0.0028, 0.17 and 0.0043% at tt, ss_cold and
+       ff_hot. VBC still settles in 120 ns at ss_cold in the ``startup`` deck.
+   * - 3
+     - The wake budget was worked at 50 MHz, but code 31 at ss_cold sits near 32 MHz.
+     - major
+     - Wake budget worked at code 31.
+     - ``wake`` runs at code 31: 0.17% at ss_cold.
+   * - 4
+     - The trim step exceeds 2% and the reach has no margin, because the MIM edge term moves a unit by
+       more than the area term.
+     - blocker
+     - Gate-oxide capacitor, fixed MIM and 35 fF units.
+     - ``trim_step`` 1.87, 2.16 and 1.58%; ``trim_reach_high`` 63.0, 52.4 and 76.9 MHz;
+       ``trim_reach_low`` 40.0, 31.3 and 51.5 MHz. The step at ss_cold and the low reach at ff_hot are
+       missed and pending.
+   * - 5
+     - The step was not referred to a frequency, and the two choices differ at ss_cold.
+     - minor
+     - A step is 100 (fc(k)/fc(k+1) - 1).
+     - ``measure.trim_steps`` and its tests in ``tests/test_trim.py``.
+   * - 6
+     - Nothing holds the nodes or CMC lines in power-down, so each enable starts from leakage.
+     - major
+     - CMFB pulls its node pair to VSS and CMC to VDD under PD; the wake bench enables, disables for
+       1 us and enables again.
+     - ``wake`` takes the worse of five enables.
+   * - 7
+     - ``startup_ns`` and ``settle_error_pct`` pass a dead circuit.
+     - major
+     - ``startup_ns`` reads 10000 below a fifth of the typical reference; ``settle_error_pct`` reads 100
+       when the final output is not within 10% of 200 mV.
+     - The planted fault ``tests/faults/bias_no_startup.patch`` fails ``bias_startup`` (caught in the
+       run). Unit tests in ``tests/test_transient.py`` and ``tests/test_post.py``.
+   * - 8
+     - Node X carries far more device capacitance than Y, which raises Q2 by 6 to 9%.
+     - major
+     - Fixed capacitors sized per node for equal totals.
+     - ``response_typical`` 0.15 dB at tt. Section fits at tt with ideal bias gave Q1 = 1.31 and
+       Q2 = 0.542, both at 50.0 MHz.
+   * - 9
+     - Node losses of uncascoded loads lower Q and DC gain.
+     - major
+     - Degenerated loads, Gmq sized to absorb node losses.
+     - ``response_typical`` 0.15 dB; ``dc_gain`` -0.31, -0.31 and -0.27 dB.
+   * - 10
+     - A two-tone trim estimated from code 16 picks code 26 where the sweep picks 29.
+     - blocker for the trim procedure
+     - Five-step successive approximation on the 50 MHz to 10 MHz gain ratio.
+     - ``trim_procedure``, third release, pending.
+   * - 11
+     - The offset allocation ignored PMOS matching.
+     - major
+     - Loads degenerated, tails about 400 um2, 1 mV per transconductor.
+     - ``offset`` and ``offset_trimmed`` 4.46 mV sigma of 30 samples at tt. The first cut uses
+       128 um2 tails.
+   * - 12
+     - The bias current follows 1/(mu R^2), so I/Gm falls at ss_cold and HD3 nears -44 to -47 dBc.
+     - major
+     - Headroom checked at ff_hot as well, HD3 budget per corner.
+     - ``hd3`` -46.7, -38.8 and -50.2 dBc. The row is missed at ss_cold and pending. The stretch row is
+       missed at tt and ss_cold.
+   * - 13
+     - X2 has the least CMFB phase margin and the one-cell Y loops set the settling.
+     - minor
+     - ``cmfb`` bench at X2, settling covered by ``wake``.
+     - ``cmfb_stability`` 62.0, 62.3 and 81.0 degrees.
+   * - 14
+     - The follower output sat at 0.24 to 0.34 V and starved its sink.
+     - major
+     - ``nfet_01v8_lvt`` followers with body on source.
+     - Output common mode 0.37 V at tt in the buffer testbench, ``dc_gain`` as above.
+   * - 15
+     - The bias references alone take 0.7 mA.
+     - minor
+     - 0.85 mA for the bias, 7.7 mW in all.
+     - ``power`` 7.39 mW at tt; the bias draws 855 uA in the ``startup`` deck.
+   * - 16
+     - ``pfet_01v8`` loads and diodes cannot fit at 1.62 V.
+     - blocker
+     - Every PMOS in a current path is ``pfet_01v8_lvt``.
+     - ``dc_gain`` and ``hd3`` at ss_cold as above; ``pfet_01v8`` appears only in the CMFB clamp logic.
+   * - 17
+     - A mismatch row without corners was said to run at all three corners.
+     - none
+     - Rejected, sign-off runs such a row at tt only.
+     - None.
+
+Second review
+-------------
+
+A second reading of the plan raised four cases. Each was run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 50
+
+   * - #
+     - Case
+     - Outcome
+     - Fix and figure
+   * - A
+     - A short power-down gap leaves the RC boost timer charged, so the next enable gets no boost.
+     - fixed
+     - The timer capacitor is discharged through a transistor while PD is high, in under 1 ns. The
+       ``wake`` deck re-enables after gaps of 5, 20 and 50 ns; at tt every re-enable settles like the
+       first, and the boost pulse is 52.5 ns wide after each gap in the bias testbench.
+   * - B
+     - The model agreement row can pass with a wrong model, because each side trims to its own code.
+     - not built yet
+     - The third-release model bench must evaluate the model at the code that the transistor trim search
+       picked and report the difference in chosen code. The rule stands in the pending row of
+       ``model_agreement``.
+   * - C
+     - A wake figure sampled at one instant passes a filter that is still ringing.
+     - fixed
+     - ``settle_error_pct`` is the largest deviation from the final value over 200 ns to 2 us after each
+       enable, worse enable kept. A unit test with late ringing that a single sample misses is in
+       ``tests/test_transient.py``.
+   * - D
+     - The fast, hot, low-supply crossing has the least load headroom and was never run.
+     - still open
+     - Run with ``signoff sim signoff/espgmc.toml BENCH --corner ff_hot --at vdd=1.62``: DC gain -2.18 dB,
+       corner error 17.2% at 85 C and HD3 -44.6 dBc. The case is kept as three rows of the project
+       configuration (``dc_gain_fast_low_supply``, ``corner_frequency_fast_low_supply``,
+       ``hd3_fast_low_supply``); the first two are missed and pending.
