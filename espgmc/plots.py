@@ -15,17 +15,22 @@ RUNS = Path("build/signoff/espgmc/spec")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
+def finish(figure, axis, path, **labels):
+    axis.set(**labels)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 def response(target):
     freq, gain = np.loadtxt(RUNS / "response/tt/response.txt", unpack=True)
     reference = np.interp(1e6, freq, gain)
     figure, axis = plt.subplots(figsize=(6, 4))
     axis.semilogx(freq / 1e6, 20 * np.log10(gain / reference), label="trimmed filter, tt")
     axis.semilogx(freq / 1e6, measure.butterworth_db(freq), "--", label="ideal 50 MHz Butterworth")
-    axis.set(xlabel="frequency (MHz)", ylabel="gain re 1 MHz (dB)", ylim=(-60, 5), xlim=(1, 1000))
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(target / "response_tt.png", dpi=80)
+    finish(figure, axis, target / "response_tt.png", xlabel="frequency (MHz)",
+           ylabel="gain re 1 MHz (dB)", ylim=(-60, 5), xlim=(1, 1000))
 
 
 def trim(target):
@@ -34,11 +39,8 @@ def trim(target):
         code, fc = np.loadtxt(RUNS / f"trim/{corner}/trim.txt", unpack=True)
         axis.plot(code, fc / 1e6, "o-", markersize=3, label=corner)
     axis.axhline(50, color="k", linewidth=0.8)
-    axis.set(xlabel="trim code", ylabel="-3 dB frequency at 27 C (MHz)")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(target / "trim.png", dpi=80)
+    finish(figure, axis, target / "trim.png", xlabel="trim code",
+           ylabel="-3 dB frequency at 27 C (MHz)")
 
 
 def wake(target):
@@ -49,11 +51,8 @@ def wake(target):
         window = (time >= edge - 20e-9) & (time <= edge + 400e-9)
         axis.plot((time[window] - edge) * 1e9, out[window] * 1e3, label=corner)
     axis.axvline(200, color="k", linewidth=0.8)
-    axis.set(xlabel="time after enable (ns)", ylabel="differential output (mV)")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(target / "wake.png", dpi=80)
+    finish(figure, axis, target / "wake.png", xlabel="time after enable (ns)",
+           ylabel="differential output (mV)")
 
 
 def main(argv=None):
