@@ -25,26 +25,26 @@ Plan review
      - blocker
      - VCM from a pair-and-tail replica that holds every tail at 0.27 V, tails at 0.15 V overdrive.
      - ``startup`` prints the replica tail voltage: 0.269, 0.260 and 0.283 V at tt, ss_cold and ff_hot.
-       ``dc_gain`` -0.31 dB at ss_cold and -0.27 dB at ff_hot. The crossing runs belong to the second
+       ``dc_gain`` -0.32 dB at ss_cold and -0.28 dB at ff_hot. The crossing runs belong to the second
        release.
    * - 2
      - Bias lines of about 20 pF slew from their clamps and take 80 to 110 ns to settle at ss_cold.
      - blocker
      - Boost branch of four times the reference for a timed pulse after each rising EN.
-     - ``bias_startup`` 31.2, 44.6 and 66.3 ns. ``wake`` 0.0028, 0.17 and 0.0043% at tt, ss_cold and
+     - ``bias_startup`` 31.2, 44.6 and 66.3 ns. ``wake`` 0.0023, 0.14 and 0.0041% at tt, ss_cold and
        ff_hot. VBC still settles in 120 ns at ss_cold in the ``startup`` deck.
    * - 3
      - The wake budget was worked at 50 MHz, but code 31 at ss_cold sits near 32 MHz.
      - major
      - Wake budget worked at code 31.
-     - ``wake`` runs at code 31: 0.17% at ss_cold.
+     - ``wake`` runs at code 31: 0.14% at ss_cold.
    * - 4
      - The trim step exceeds 2% and the reach has no margin, because the MIM edge term moves a unit by
        more than the area term.
      - blocker
      - Gate-oxide capacitor, fixed MIM and 35 fF units.
-     - ``trim_step`` 1.87, 2.16 and 1.58%; ``trim_reach_high`` 63.0, 52.4 and 76.9 MHz;
-       ``trim_reach_low`` 40.0, 31.3 and 51.5 MHz. The step at ss_cold and the low reach at ff_hot are
+     - ``trim_step`` 1.85, 2.16 and 1.58%; ``trim_reach_high`` 62.9, 52.3 and 76.7 MHz;
+       ``trim_reach_low`` 39.9, 31.3 and 51.4 MHz. The step at ss_cold and the low reach at ff_hot are
        missed and pending.
    * - 5
      - The step was not referred to a frequency, and the two choices differ at ss_cold.
@@ -68,13 +68,13 @@ Plan review
      - Node X carries far more device capacitance than Y, which raises Q2 by 6 to 9%.
      - major
      - Fixed capacitors sized per node for equal totals.
-     - ``response_typical`` 0.15 dB at tt. Section fits at tt with ideal bias gave Q1 = 1.31 and
+     - ``response_typical`` 0.18 dB at tt. Section fits at tt with ideal bias gave Q1 = 1.31 and
        Q2 = 0.542, both at 50.0 MHz.
    * - 9
      - Node losses of uncascoded loads lower Q and DC gain.
      - major
      - Degenerated loads, Gmq sized to absorb node losses.
-     - ``response_typical`` 0.15 dB; ``dc_gain`` -0.31, -0.31 and -0.27 dB.
+     - ``response_typical`` 0.18 dB; ``dc_gain`` -0.32, -0.32 and -0.28 dB.
    * - 10
      - A two-tone trim estimated from code 16 picks code 26 where the sweep picks 29.
      - blocker for the trim procedure
@@ -84,7 +84,7 @@ Plan review
      - The offset allocation ignored PMOS matching.
      - major
      - Loads degenerated, tails about 400 um2, 1 mV per transconductor.
-     - ``offset`` and ``offset_trimmed`` 4.46 mV sigma of 30 samples at tt. The first cut uses
+     - ``offset`` and ``offset_trimmed`` 4.45 mV sigma of 30 samples at tt. The first cut uses
        128 um2 tails.
    * - 12
      - The bias current follows 1/(mu R^2), so I/Gm falls at ss_cold and HD3 nears -44 to -47 dBc.
@@ -101,12 +101,12 @@ Plan review
      - The follower output sat at 0.24 to 0.34 V and starved its sink.
      - major
      - ``nfet_01v8_lvt`` followers with body on source.
-     - Output common mode 0.37 V at tt in the buffer testbench, ``dc_gain`` as above.
+     - Output common mode 0.41 V at tt in an operating point of the whole filter, ``dc_gain`` as above.
    * - 15
      - The bias references alone take 0.7 mA.
      - minor
      - 0.85 mA for the bias, 7.7 mW in all.
-     - ``power`` 7.39 mW at tt; the bias draws 855 uA in the ``startup`` deck.
+     - ``power`` 7.40 mW at tt; the bias draws 855 uA in the ``startup`` deck.
    * - 16
      - ``pfet_01v8`` loads and diodes cannot fit at 1.62 V.
      - blocker
@@ -152,7 +152,7 @@ A second reading of the plan raised four cases. Each was run on the shortest ben
    * - D
      - The fast, hot, low-supply crossing has the least load headroom and was never run.
      - still open
-     - Run with ``signoff sim signoff/espgmc.toml BENCH --corner ff_hot --at vdd=1.62``: DC gain -2.18 dB,
-       corner error 17.2% at 85 C and HD3 -44.6 dBc. The case is kept as three rows of the project
+     - Run with ``signoff sim signoff/espgmc.toml BENCH --corner ff_hot --at vdd=1.62``: DC gain -2.21 dB,
+       corner error 17.4% at 85 C and HD3 -44.6 dBc. The case is kept as three rows of the project
        configuration (``dc_gain_fast_low_supply``, ``corner_frequency_fast_low_supply``,
        ``hd3_fast_low_supply``); the first two are missed and pending.

@@ -39,28 +39,28 @@ low). Rows marked pending are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz | at most 1 | 0.15214 | dB | tt | met on the schematic |
+| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz | at most 1 | 0.18016 | dB | tt | met on the schematic |
 | Attenuation at 200 MHz relative to 1 MHz, trimmed | at least 40 | 47.787 | dB | ff_hot | met on the schematic |
-| -3 dB corner within 10% of 50 MHz at 0 and 85 C after one trim at 27 C | at most 10 | 4.2139 | % | tt temp=85 | met on the schematic |
-| Differential output within 2% of final 200 ns after enable, 200 mV DC input held | at most 2 | 0.1735 | % | ss_cold | met on the schematic |
-| Output noise from 1 to 100 MHz, trimmed, from .noise | at most 400 | 307.73 | uV | ff_hot | met on the schematic |
-| HD3 at 10 MHz for a 300 mVpp differential input, trimmed | at most -40 | -38.751 | dBc | ss_cold | missed on the schematic (pending) |
-| HD3 at 10 MHz for a 300 mVpp differential input, trimmed (stretch) | at most -50 | -38.751 | dBc | ss_cold | missed on the schematic (stretch) |
-| DC gain from input to buffered output | at least -0.5, at most 0.5 | -0.31223 | dB | tt | met on the schematic |
-| Output offset sigma at trim code 0 | at most 5 | 4.4612 | mV | tt, sigma of 30 samples | met on the schematic |
-| Output offset sigma at trim code 31 | at most 5 | 4.4612 | mV | tt, sigma of 30 samples | met on the schematic |
-| Enabled power at 1.8 V | at most 10 | 7.3942 | mW | tt | met on the schematic |
-| Supply current while powered down, fast corner, 85 C (stretch) | at most 2 | 5.1368 | uA | ff_hot | missed on the schematic (stretch) |
-| Largest change of the corner frequency between adjacent trim codes, 27 C | at most 2 | 2.1619 | % | ss_cold | missed on the schematic (pending) |
-| Corner frequency at trim code 0 (least capacitance) reaches 50 MHz, 27 C | at least 50 | 52.382 | MHz | ss_cold | met on the schematic |
-| Corner frequency at trim code 31 (most capacitance) reaches 50 MHz, 27 C | at most 50 | 51.483 | MHz | ff_hot | missed on the schematic (pending) |
+| -3 dB corner within 10% of 50 MHz at 0 and 85 C after one trim at 27 C | at most 10 | 4.4109 | % | tt temp=85 | met on the schematic |
+| Differential output within 2% of final 200 ns after enable, 200 mV DC input held | at most 2 | 0.13892 | % | ss_cold | met on the schematic |
+| Output noise from 1 to 100 MHz, trimmed, from .noise | at most 400 | 303.36 | uV | ff_hot | met on the schematic |
+| HD3 at 10 MHz for a 300 mVpp differential input, trimmed | at most -40 | -38.766 | dBc | ss_cold | missed on the schematic (pending) |
+| HD3 at 10 MHz for a 300 mVpp differential input, trimmed (stretch) | at most -50 | -38.766 | dBc | ss_cold | missed on the schematic (stretch) |
+| DC gain from input to buffered output | at least -0.5, at most 0.5 | -0.31916 | dB | tt | met on the schematic |
+| Output offset sigma at trim code 0 | at most 5 | 4.454 | mV | tt, sigma of 30 samples | met on the schematic |
+| Output offset sigma at trim code 31 | at most 5 | 4.454 | mV | tt, sigma of 30 samples | met on the schematic |
+| Enabled power at 1.8 V | at most 10 | 7.3987 | mW | tt | met on the schematic |
+| Supply current while powered down, fast corner, 85 C (stretch) | at most 2 | 5.1369 | uA | ff_hot | missed on the schematic (stretch) |
+| Largest change of the corner frequency between adjacent trim codes, 27 C | at most 2 | 2.1608 | % | ss_cold | missed on the schematic (pending) |
+| Corner frequency at trim code 0 (least capacitance) reaches 50 MHz, 27 C | at least 50 | 52.275 | MHz | ss_cold | met on the schematic |
+| Corner frequency at trim code 31 (most capacitance) reaches 50 MHz, 27 C | at most 50 | 51.392 | MHz | ff_hot | missed on the schematic (pending) |
 | Two-tone production trim lands within one code of the 32-code AC sweep | at most 1 |  | codes |  | not built yet (pending) |
 | Phase margin of the common-mode feedback loop at the most heavily loaded integrating node | at least 45 | 61.962 | deg | tt | met on the schematic |
 | Bias reference current within 1% of final after enable, from the powered-down state | at most 100 | 66.256 | ns | ff_hot | met on the schematic |
 | Model against transistors on the trimmed corner frequency | at most 2 |  | % |  | not built yet (pending) |
-| DC gain at the fast corner and 85 C with the supply at 1.62 V | at least -0.5, at most 0.5 | -2.1812 | dB | ff_hot vdd=1.62 | missed on the schematic (pending) |
-| -3 dB corner within 10% of 50 MHz at 0 and 85 C after one trim at 27 C, fast corner at 1.62 V | at most 10 | 17.16 | % | ff_hot temp=85 vdd=1.62 | missed on the schematic (pending) |
-| HD3 at 10 MHz for a 300 mVpp differential input, trimmed, fast corner and 85 C at 1.62 V | at most -40 | -44.575 | dBc | ff_hot vdd=1.62 | met on the schematic |
+| DC gain at the fast corner and 85 C with the supply at 1.62 V | at least -0.5, at most 0.5 | -2.2067 | dB | ff_hot vdd=1.62 | missed on the schematic (pending) |
+| -3 dB corner within 10% of 50 MHz at 0 and 85 C after one trim at 27 C, fast corner at 1.62 V | at most 10 | 17.41 | % | ff_hot temp=85 vdd=1.62 | missed on the schematic (pending) |
+| HD3 at 10 MHz for a 300 mVpp differential input, trimmed, fast corner and 85 C at 1.62 V | at most -40 | -44.615 | dBc | ff_hot vdd=1.62 | met on the schematic |
 
 Main curves at the end of the same run (`make plots`):
 
@@ -75,7 +75,7 @@ Pins
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 to 85 C |
 | INP, INN | input | from the transimpedance stage through 200 ohm each side, common mode 1.0 V |
-| OUTP, OUTN | output | to the limiting amplifier, 150 fF per side, common mode about 0.37 V at tt |
+| OUTP, OUTN | output | to the limiting amplifier, 150 fF per side, common mode 0.41 V at tt |
 | EN | input | high enables the filter |
 | TRIM0 to TRIM4 | input | binary capacitor code, static, VSS or VDD; code 31 is the most capacitance |
 
