@@ -152,7 +152,7 @@ A second reading of the plan raised four cases. Each was run on the shortest ben
    * - D
      - The fast, hot, low-supply crossing has the least load headroom and was never run.
      - still open
-     - Run with ``signoff sim signoff/espgmc.toml BENCH --corner ff_hot --at vdd=1.62``: DC gain -2.21 dB,
-       corner error 17.4% at 85 C and HD3 -44.6 dBc. The case is kept as three rows of the project
+     - Shown first with ``signoff sim signoff/espgmc.toml BENCH --corner ff_hot --at vdd=1.62``. In the
+       whole run the DC gain reads -2.21 dB, the corner error 17.4% at 85 C and HD3 -44.6 dBc. The case is kept as three rows of the project
        configuration (``dc_gain_fast_low_supply``, ``corner_frequency_fast_low_supply``,
        ``hd3_fast_low_supply``); the first two are missed and pending.
