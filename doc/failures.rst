@@ -74,3 +74,26 @@ Parameters in control statements
    the same form to set code 31, and nothing in its log showed that the code had changed. The trim pins of
    the offset deck now follow a parameter changed by ``alterparam`` and ``reset``, and the deck prints the
    level of bit 4 to show it. The power uses the supply node voltage.
+
+Missed limits
+-------------
+
+The first release measures every corner but closes none of them, so no attempt at these rows has been
+recorded yet. Each row stays in ``signoff/pending`` with the figure of the whole sign-off run.
+
+hd3 at ss_cold
+   -38.8 dBc against -40 dBc. The unit transconductor alone gives -45.7 dBc at ss_cold in its testbench, so
+   the filter adds about 7 dB, most likely from the gate-oxide capacitors, which sit only about 0.3 V into
+   inversion at ss_cold, and from the tails at 0.26 V of Vds. Attempts: none yet.
+
+trim_step at ss_cold
+   2.16% between codes 0 and 1 against 2%. The bank unit follows the MIM corner while the gate-oxide
+   capacitor does not, so the largest step grows by the MIM spread. Attempts: none yet.
+
+trim_reach_low at ff_hot
+   Code 31 reaches 51.4 MHz against 50 MHz. The unit Gm spreads more than the resistor, because 2/gm is a
+   third of 1/Gm and follows the bias current. Attempts: none yet.
+
+dc_gain_fast_low_supply and corner_frequency_fast_low_supply
+   -2.21 dB and 17.4% at ff, 85 C and 1.62 V. The degenerated PMOS loads leave saturation at this crossing.
+   Attempts: none yet.
