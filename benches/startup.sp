@@ -26,26 +26,9 @@ tran 0.1n 1900n 0 0.1n
 let t_en = 400e-9
 let n = length(time) - 1
 
-* the reference current is read as the voltage across the multiplier resistor
-wrdata startup.txt v(xbias.rs) v(en)
-
-* line settling, last sample outside 1 percent of the final value
+* reference as the voltage across the multiplier resistor, then the lines
+wrdata startup.txt v(xbias.rs) v(en) v(vbn) v(vbc) v(vbp) v(vcm) v(vbb)
 let after = time gt t_en
-let y = v(vbn)
-let vbn_settle_ns = (vecmax((abs(y - y[n]) gt 0.01 * abs(y[n])) * after * time) - t_en) * 1e9
-let vbn_settle_ns = abs((vbn_settle_ns gt 0) * vbn_settle_ns)
-let y = v(vbc)
-let vbc_settle_ns = (vecmax((abs(y - y[n]) gt 0.01 * abs(y[n])) * after * time) - t_en) * 1e9
-let vbc_settle_ns = abs((vbc_settle_ns gt 0) * vbc_settle_ns)
-let y = v(vbp)
-let vbp_settle_ns = (vecmax((abs(y - y[n]) gt 0.01 * abs(y[n])) * after * time) - t_en) * 1e9
-let vbp_settle_ns = abs((vbp_settle_ns gt 0) * vbp_settle_ns)
-let y = v(vcm)
-let vcm_settle_ns = (vecmax((abs(y - y[n]) gt 0.01 * abs(y[n])) * after * time) - t_en) * 1e9
-let vcm_settle_ns = abs((vcm_settle_ns gt 0) * vcm_settle_ns)
-let y = v(vbb)
-let vbb_settle_ns = (vecmax((abs(y - y[n]) gt 0.01 * abs(y[n])) * after * time) - t_en) * 1e9
-let vbb_settle_ns = abs((vbb_settle_ns gt 0) * vbb_settle_ns)
 
 * wake boost pulse
 let boosting = (v(xbias.bst) gt 0.5 * v(en)) * after
@@ -66,7 +49,7 @@ let vcm_v = v(vcm)[n]
 let vbb_v = v(vbb)[n]
 let tail_vds_v = v(xbias.tail)[n]
 
-print vbn_settle_ns vbc_settle_ns vbp_settle_ns vcm_settle_ns vbb_settle_ns boost_ns
+print boost_ns
 print idd_on_ua idd_off_ua vrs_mv vbn_v vbc_v vbp_v vcm_v vbb_v tail_vds_v
 .endc
 .end

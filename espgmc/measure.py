@@ -282,18 +282,15 @@ def settle_error_pct(t, v, enables, window=(200e-9, 2e-6), expected=0.2, toleran
     return worst
 
 
-def startup_ns(t, i, t_edge, typical, band=0.01):
-    """Time from the edge to the last entry into +-band of the final value, 10000 when dead."""
-    t, i = _pair(t, i, "t", "i")
-    if typical == 0:
-        raise ValueError("typical must be nonzero")
+def settling_ns(t, v, t_edge, band=0.01):
+    """Time from the edge to the last entry of v into +-band of its final value."""
+    t, v = _pair(t, v, "t", "v")
     if not t[0] <= t_edge < t[-1]:
         raise ValueError(f"edge at {t_edge:.6g} s is outside the record {t[0]:.6g} to {t[-1]:.6g} s")
-    final = i[-1]
-    if final / typical < 0.2:
-        return 10000.0
-
-    deviation = i - final
+    final = v[-1]
+    if final == 0:
+        raise ValueError("final value is zero, so a relative band has no width")
+    deviation = v - final
     limit = band * abs(final)
     after = t >= t_edge
     outside = np.nonzero(after & (np.abs(deviation) > limit))[0]
@@ -304,3 +301,15 @@ def startup_ns(t, i, t_edge, typical, band=0.01):
     fraction = (bound - deviation[last]) / (deviation[last + 1] - deviation[last])
     entry = t[last] + fraction * (t[last + 1] - t[last])
     return 1e9 * (entry - t_edge)
+
+
+def startup_ns(t, i, t_edge, typical, band=0.01):
+    """Settling of a reference current after the edge, 10000 when its final value is dead."""
+    t, i = _pair(t, i, "t", "i")
+    if typical == 0:
+        raise ValueError("typical must be nonzero")
+    if i[-1] / typical < 0.2:
+        if not t[0] <= t_edge < t[-1]:
+            raise ValueError(f"edge at {t_edge:.6g} s is outside the record {t[0]:.6g} to {t[-1]:.6g} s")
+        return 10000.0
+    return settling_ns(t, i, t_edge, band)

@@ -31,12 +31,19 @@ def wake(folder):
 REFERENCE_TYPICAL_V = 0.178
 
 
+LINES = ["vbn", "vbc", "vbp", "vcm", "vbb"]
+
+
 def startup(folder):
-    time, reference, _, enable = measure.read_table(folder / "startup.txt", 4).T
+    table = measure.read_table(folder / "startup.txt", 2 * (2 + len(LINES)))
+    time, reference, enable = table[:, 0], table[:, 1], table[:, 3]
     edges = rising_edges(time, enable, float(np.max(enable)) / 2)
     if len(edges) != 1:
         raise ValueError(f"startup.txt holds {len(edges)} rising enables, expected one")
-    return {"startup_ns": measure.startup_ns(time, reference, edges[0], REFERENCE_TYPICAL_V)}
+    figures = {"startup_ns": measure.startup_ns(time, reference, edges[0], REFERENCE_TYPICAL_V)}
+    for index, line in enumerate(LINES):
+        figures[f"{line}_settle_ns"] = measure.settling_ns(time, table[:, 5 + 2 * index], edges[0])
+    return figures
 
 
 POSTS = {"wake": wake, "startup": startup}

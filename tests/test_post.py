@@ -8,6 +8,14 @@ def write(path, time, values, enable):
     np.savetxt(path, np.column_stack([time, values, time, enable]))
 
 
+def write_startup(path, time, reference, enable, lines=None):
+    lines = lines if lines is not None else [np.full_like(time, 0.75)] * len(post.LINES)
+    columns = [time, reference, time, enable]
+    for line in lines:
+        columns += [time, line]
+    np.savetxt(path, np.column_stack(columns))
+
+
 def settled_step(time, edges, final=0.2, tau=20e-9):
     out = np.zeros_like(time)
     for edge in edges:
@@ -50,7 +58,7 @@ def test_startup_from_the_enable_edge(tmp_path):
     edge = 0.4e-6
     enable = np.where(time > edge, 1.8, 0.0)
     reference = np.where(time > edge, 0.178 * (1 - np.exp(-(time - edge) / 10e-9)), 0.0)
-    write(tmp_path / "startup.txt", time, reference, enable)
+    write_startup(tmp_path / "startup.txt", time, reference, enable)
     # the last entry into 1% of final is ln(100) time constants after the edge
     assert post.startup(tmp_path)["startup_ns"] == pytest.approx(10 * np.log(100), rel=0.01)
 
@@ -58,14 +66,29 @@ def test_startup_from_the_enable_edge(tmp_path):
 def test_startup_of_a_dead_reference_reads_10000(tmp_path):
     time = np.arange(0, 2e-6, 0.1e-9)
     enable = np.where(time > 0.4e-6, 1.8, 0.0)
-    write(tmp_path / "startup.txt", time, np.full_like(time, 2e-7), enable)
+    write_startup(tmp_path / "startup.txt", time, np.full_like(time, 2e-7), enable)
     assert post.startup(tmp_path)["startup_ns"] == 10000
+
+
+def test_line_settling_in_both_directions(tmp_path):
+    time = np.arange(0, 2e-6, 0.1e-9)
+    edge = 0.4e-6
+    enable = np.where(time > edge, 1.8, 0.0)
+    after = np.clip(time - edge, 0, None)
+    # vbn rises from VSS with 10 ns, vbp falls from VDD with 30 ns
+    rising = 0.75 * (1 - np.exp(-after / 10e-9))
+    falling = 0.7 + 1.1 * np.exp(-after / 30e-9)
+    lines = [rising, rising, falling, rising, rising]
+    write_startup(tmp_path / "startup.txt", time, np.full_like(time, 0.178), enable, lines)
+    figures = post.startup(tmp_path)
+    assert figures["vbn_settle_ns"] == pytest.approx(10 * np.log(100), rel=0.01)
+    assert figures["vbp_settle_ns"] == pytest.approx(30 * np.log(1.1 / 0.007), rel=0.01)
 
 
 def test_startup_with_two_edges_fails(tmp_path):
     time = np.arange(0, 2e-6, 1e-9)
     enable = np.where((time > 0.4e-6) & (time < 0.8e-6) | (time > 1.2e-6), 1.8, 0.0)
-    write(tmp_path / "startup.txt", time, np.full_like(time, 0.178), enable)
+    write_startup(tmp_path / "startup.txt", time, np.full_like(time, 0.178), enable)
     with pytest.raises(ValueError, match="2 rising enables"):
         post.startup(tmp_path)
 
