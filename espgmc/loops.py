@@ -1,0 +1,276 @@
+"""Loop gain of the common-mode loops and of the VCM replica loop, by Tian's injection."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import benches, netlist
+from .session import Session, SpiceError
+
+# sections by cell, the X and Y node pairs of each
+LOOPS = {
+    "x1": ("espgmc_biquad1", ("XP", "XN")),
+    "y1": ("espgmc_biquad1", ("OUTP", "OUTN")),
+    "x2": ("espgmc_biquad2", ("XP", "XN")),
+    "y2": ("espgmc_biquad2", ("OUTP", "OUTN")),
+}
+CMFB_CELL = "espgmc_cmfb"
+CMC_PORT = 3
+TOP_CELL = "espgmc"
+BIAS_CELL = "espgmc_bias"
+REPLICA_DEVICE = "xpr"
+CODES = (0, 31)
+SWEEP = "ac dec 40 1e3 3e9"
+CM_TOLERANCE_V = 0.25
+
+
+# measurement
+
+def tian(tv, ti):
+    """Loop gain from the voltage and current injection ratios."""
+    tv = np.asarray(tv, dtype=complex)
+    ti = np.asarray(ti, dtype=complex)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def stability(freq, loop):
+    """DC gain, unity crossing and phase margin of a negative-feedback loop gain.
+
+    The margin is the least over every unity crossing. A loop that starts below unity,
+    never falls through it, or is not negative feedback at the lowest frequency raises.
+    """
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if freq.ndim != 1 or freq.size < 3 or freq.size != loop.size:
+        raise ValueError("frequency and loop gain must be vectors of equal length, three points or more")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop))):
+        raise ValueError("loop gain holds NaN or infinity")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequency must be positive and increasing")
+    gain = np.abs(loop)
+    if np.any(gain == 0):
+        raise ValueError("loop gain is zero")
+    if gain[0] <= 1:
+        raise ValueError(f"loop gain at {freq[0]:.3g} Hz is {gain[0]:.3g}, below unity")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 45:
+        raise ValueError(f"loop phase at {freq[0]:.3g} Hz is {phase[0]:.1f} deg, not negative feedback")
+
+    log_gain = np.log10(gain)
+    log_freq = np.log10(freq)
+    crossings = np.flatnonzero(np.sign(log_gain[:-1]) != np.sign(log_gain[1:]))
+    if crossings.size == 0:
+        raise ValueError(f"loop gain never crosses unity up to {freq[-1]:.3g} Hz")
+    margins = []
+    for k in crossings:
+        share = log_gain[k] / (log_gain[k] - log_gain[k + 1])
+        crossover = 10 ** (log_freq[k] + share * (log_freq[k + 1] - log_freq[k]))
+        margins.append((180 + phase[k] + share * (phase[k + 1] - phase[k]), crossover))
+    margin, crossover = min(margins)
+    return {
+        "dc_gain_db": 20 * log_gain[0],
+        "crossover_hz": crossover,
+        "margin_deg": margin,
+    }
+
+
+# cut circuit
+
+def _read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as failure:
+        raise SpiceError(f"cannot read {path}: {failure}") from None
+
+
+def cut_circuit(netlist_text, levels):
+    """Netlist and level texts with every loop cut, and the top-level injection lines.
+
+    Returns (netlist text, level texts by path, injection lines, loops). Each loop holds the nets of
+    its driver and load side and, for the node loops, the sensed pair.
+    """
+    texts = dict(levels)
+    top_text = next((text for text in texts.values() if f".subckt {TOP_CELL} " in text.lower()), None)
+    if top_text is None:
+        raise ValueError(f"no level holds .subckt {TOP_CELL}")
+    top = netlist.parse(top_text)[TOP_CELL]
+    # the harness instantiates the top cell as xdut
+    binding = [f"xdut.{port}".lower() for port in top.ports]
+    loops = {}
+
+    for name, (cell, pair) in LOOPS.items():
+        sections = [inst for inst in top.instances if inst.cell.lower() == cell.lower()]
+        if len(sections) != 1:
+            raise ValueError(f"{len(sections)} instances of {cell} in {TOP_CELL}, one needed")
+        section = sections[0]
+        path = f"xdut.{section.name}".lower()
+        section_nodes = [netlist.hierarchical("xdut", top, net, binding) for net in section.nodes]
+        source = next((key for key, text in texts.items() if f".subckt {cell} " in text.lower()), None)
+        if source is None:
+            raise ValueError(f"no level holds .subckt {cell}")
+        cells = netlist.parse(texts[source])
+        driver = f"cut_{name}"
+
+        def senses(instance, pair=pair):
+            return (instance.cell.lower() == CMFB_CELL
+                    and [node.lower() for node in instance.nodes[:2]] == [node.lower() for node in pair])
+
+        texts[source], load = netlist.replace_node(texts[source], cell, senses, CMC_PORT, driver)
+        loops[name] = {
+            "driver": f"{path}.{driver}",
+            "load": netlist.hierarchical(path, cells[cell], load, section_nodes),
+            "pair": [netlist.hierarchical(path, cells[cell], net, section_nodes) for net in pair],
+        }
+
+    # vcm replica: the bias comes from the sign-off netlist
+    bias_instances = [inst for inst in top.instances if inst.cell.lower() == BIAS_CELL]
+    if len(bias_instances) != 1:
+        raise ValueError(f"{len(bias_instances)} instances of {BIAS_CELL} in {TOP_CELL}, one needed")
+    bias_path = f"xdut.{bias_instances[0].name}".lower()
+    bias_nodes = [netlist.hierarchical("xdut", top, net, binding) for net in bias_instances[0].nodes]
+    bias = netlist.parse(netlist_text).get(BIAS_CELL)
+    if bias is None:
+        raise ValueError(f"the sign-off netlist holds no .subckt {BIAS_CELL}")
+
+    def replica(instance):
+        return instance.name.lower() == REPLICA_DEVICE
+
+    netlist_text, gate = netlist.replace_node(netlist_text, BIAS_CELL, replica, 1, "cut_vcm")
+    if gate.lower() != "vcm":
+        raise ValueError(f"{REPLICA_DEVICE} has its gate on {gate}, not on VCM")
+    loops["vcm"] = {
+        "driver": netlist.hierarchical(bias_path, bias, gate, bias_nodes),
+        "load": f"{bias_path}.cut_vcm",
+        "pair": None,
+    }
+
+    injection = []
+    for name, loop in loops.items():
+        injection.append(f"vinj_{name} {loop['driver']} {loop['load']} dc 0 ac 0")
+        injection.append(f"iinj_{name} 0 {loop['load']} dc 0 ac 0")
+    return netlist_text, texts, injection, loops
+
+
+def harness(header, netlist_path, vdd):
+    """The trimmed-bench harness with the netlist and levels inlined and cut."""
+    lines = benches.harness(header, netlist_path, vdd).splitlines()
+    levels = {str(benches.ROOT / level): _read(benches.ROOT / level) for level in benches.LEVELS}
+    netlist_text, texts, injection, loops = cut_circuit(_read(netlist_path), levels)
+    body = []
+    for line in lines:
+        if line == f".include {netlist_path}":
+            body.append(netlist_text)
+        elif line.startswith(".include ") and line[len(".include "):] in texts:
+            body.append(texts[line[len(".include "):]])
+        elif line.strip().lower() == ".end":
+            body += injection
+            body.append(line)
+        else:
+            body.append(line)
+    if netlist_text not in body or sum(text in body for text in texts.values()) != len(texts):
+        raise ValueError("the bench harness no longer includes the netlist and every level")
+    return "\n".join(body), loops
+
+
+# bench
+
+class LoopBench:
+    def __init__(self):
+        try:
+            header = os.environ["SIGNOFF_HEADER"]
+            netlist_path = os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise SystemExit(f"sign-off variable {missing} is not set")
+        text, self.loops = harness(header, netlist_path, self.vdd)
+        self.spice = Session()
+        self.spice.load(text)
+
+    def set_code(self, code):
+        for bit in range(5):
+            level = self.vdd if (code >> bit) & 1 else 0.0
+            self.spice.command(f"alter vt{bit} dc={level:g}")
+
+    def voltage(self, node):
+        return self.spice.vector(f"v({node})")
+
+    def check_common_mode(self):
+        self.spice.analysis("op")
+        vcm = self.voltage("xdut.vcm").real[0]
+        if not 0.5 < vcm < self.vdd - 0.3:
+            raise SpiceError(f"VCM is {vcm:.3f} V")
+        offsets = {}
+        for name, loop in self.loops.items():
+            if loop["pair"]:
+                common = np.mean([self.voltage(node).real[0] for node in loop["pair"]])
+                offsets[name] = common - vcm
+                if abs(offsets[name]) > CM_TOLERANCE_V:
+                    raise SpiceError(f"common mode of {name} is {1e3 * offsets[name]:.1f} mV from VCM")
+        return vcm, offsets
+
+    def loop_gain(self, name):
+        loop = self.loops[name]
+        source = f"vinj_{name}"
+        self.spice.command(f"alter {source} acmag=1")
+        temp = self.spice.analysis(SWEEP)
+        tv = -self.voltage(loop["driver"]) / self.voltage(loop["load"])
+        self.spice.command(f"alter {source} acmag=0")
+        self.spice.command(f"alter i{source[1:]} acmag=1")
+        self.spice.analysis(SWEEP)
+        current = self.spice.vector(f"{source}#branch")
+        ti = -current / (current + 1)
+        freq = self.spice.vector("frequency").real
+        self.spice.command(f"alter i{source[1:]} acmag=0")
+        return temp, freq, tian(tv, ti)
+
+
+def run_cmfb(bench):
+    figures = {}
+    worst = {}
+    for code in CODES:
+        bench.set_code(code)
+        vcm, offsets = bench.check_common_mode()
+        for name in LOOPS:
+            temp, freq, loop = bench.loop_gain(name)
+            result = stability(freq, loop)
+            result["code"] = code
+            result["cm_offset_mv"] = 1e3 * offsets[name]
+            if name not in worst or result["margin_deg"] < worst[name]["margin_deg"]:
+                worst[name] = result
+    figures["measure_temp_c"] = temp
+    figures["vcm_v"] = vcm
+    for name, result in worst.items():
+        figures[f"{name}_cm_offset_mv"] = result["cm_offset_mv"]
+        figures[f"{name}_dc_loop_gain_db"] = result["dc_gain_db"]
+        figures[f"{name}_crossover_mhz"] = result["crossover_hz"] / 1e6
+        figures[f"{name}_worst_code"] = result["code"]
+        figures[f"{name}_phase_margin_deg"] = result["margin_deg"]
+
+    # the replica loop sees no node capacitance, so one code will do
+    temp, freq, loop = bench.loop_gain("vcm")
+    result = stability(freq, loop)
+    figures["vcm_dc_loop_gain_db"] = result["dc_gain_db"]
+    figures["vcm_crossover_mhz"] = result["crossover_hz"] / 1e6
+    figures["vcm_phase_margin_deg"] = result["margin_deg"]
+    return figures, [worst[name]["margin_deg"] for name in LOOPS]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv != ["cmfb"]:
+        raise SystemExit("usage: python3 -m espgmc.loops cmfb")
+    try:
+        figures, margins = run_cmfb(LoopBench())
+    except (SpiceError, ValueError) as failure:
+        print(f"cmfb failed: {failure}", file=sys.stderr)
+        return 1
+    benches.report(figures)
+    for margin in margins:
+        print(f"phase_margin_deg = {margin:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
