@@ -3,22 +3,25 @@
 * sense legs
 xsenp VDD P ep VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; wide, the node pair sets the tail voltage
 xsenn VDD N en VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrsenp ep tail VSS sky130_fd_pr__res_high_po w=1 l=20   ; differential range and loop gain
-xrsenn en tail VSS sky130_fd_pr__res_high_po w=1 l=20
+xrsenp ep tail VSS sky130_fd_pr__res_high_po w=1 l=10   ; differential range and loop gain
+xrsenn en tail VSS sky130_fd_pr__res_high_po w=1 l=10
 
 * reference legs
 * The reference legs carry about a sixth of the tail at balance and all of it when the
 * nodes are low, so the follower gate falls about 0.8 V on a wake and slews the nodes.
 xrefp gate VCM fp VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrefn gate VCM fn VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrrefp fp tail VSS sky130_fd_pr__res_high_po w=1 l=60   ; a sixth of the tail at balance
-xrrefn fn tail VSS sky130_fd_pr__res_high_po w=1 l=60
+xrrefp fp tail VSS sky130_fd_pr__res_high_po w=1 l=30   ; a sixth of the tail at balance
+xrrefn fn tail VSS sky130_fd_pr__res_high_po w=1 l=30
 
 * tail
-xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; one tail finger
+xtaila tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; two tail fingers
+xtailb tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * level shift
-xrgate VDD gate VSS sky130_fd_pr__res_high_po w=0.35 l=66   ; zero node offset at tt, narrow to keep its pole above crossover
+* The gate pole sets the phase margin of the X loops. Twice the tail current into half the
+* resistance keeps the level and the loop gain and doubles the pole frequency.
+xrgate VDD gate VSS sky130_fd_pr__res_high_po w=0.35 l=33   ; zero node offset at tt
 
 * cmc driver
 * The follower keeps the cmc line pole near 60 MHz on the heaviest node (about 15 load gates).

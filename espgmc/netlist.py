@@ -72,6 +72,21 @@ def parse(text):
     return cells
 
 
+def top_level(text):
+    """The instances outside every subcircuit, as a subcircuit without ports."""
+    cell = Subckt("", [])
+    inside = False
+    for line in logical_lines(text):
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            inside = True
+        elif word == ".ends":
+            inside = False
+        elif not inside and word.startswith("x"):
+            cell.instances.append(parse_instance(line))
+    return cell
+
+
 def hierarchical(path, cell, net, binding):
     """Top-level name of a net of `cell` instantiated at `path`."""
     if net == "0" or net.lower() == "gnd":
@@ -83,14 +98,17 @@ def hierarchical(path, cell, net, binding):
 
 
 def flatten(cells, top, path, binding, leaf):
-    """Every instance of the leaf cell below `top`, as (path, top-level nodes, params)."""
-    cell = cells[top.lower()]
+    """Every instance of the leaf cell below `top`, as (path, top-level nodes, params).
+
+    `top` is a cell name or a Subckt; an empty path stands for the top level of a deck.
+    """
+    cell = top if isinstance(top, Subckt) else cells[top.lower()]
     if len(binding) != len(cell.ports):
         raise ValueError(f"{path} gives {len(binding)} nodes to {cell.name} with {len(cell.ports)} ports")
     found = []
     for instance in cell.instances:
-        nodes = [hierarchical(path, cell, net, binding) for net in instance.nodes]
-        where = f"{path}.{instance.name}".lower()
+        nodes = [hierarchical(path, cell, net, binding) if path else net.lower() for net in instance.nodes]
+        where = f"{path}.{instance.name}".lower() if path else instance.name.lower()
         if instance.cell.lower() == leaf.lower():
             found.append((where, nodes, instance.params))
         elif instance.cell.lower() in cells:

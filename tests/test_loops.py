@@ -1,0 +1,125 @@
+import math
+
+import numpy as np
+import pytest
+
+from espgmc import loops, netlist
+
+FREQ = np.logspace(2, 10, 321)
+
+
+def two_pole(freq, dc_gain, first_hz, second_hz, sign=1):
+    s = 2j * np.pi * freq
+    return sign * dc_gain / ((1 + s / (2 * np.pi * first_hz)) * (1 + s / (2 * np.pi * second_hz)))
+
+
+def two_pole_answer(dc_gain, first_hz, second_hz):
+    # |T| = 1 is a quadratic in f squared
+    a = 1 / (first_hz * second_hz) ** 2
+    b = 1 / first_hz ** 2 + 1 / second_hz ** 2
+    c = 1 - dc_gain ** 2
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(crossover / first_hz) + math.atan(crossover / second_hz))
+    return crossover, margin
+
+
+@pytest.mark.parametrize("second_hz", [20e6, 100e6, 400e6])
+def test_two_pole_margin(second_hz):
+    crossover, margin = two_pole_answer(1000, 1e4, second_hz)
+    result = loops.stability(FREQ, two_pole(FREQ, 1000, 1e4, second_hz))
+    assert result["dc_gain_db"] == pytest.approx(60, abs=0.01)
+    assert result["crossover_hz"] == pytest.approx(crossover, rel=0.01)
+    assert result["margin_deg"] == pytest.approx(margin, abs=0.3)
+
+
+def test_least_margin_of_several_crossings():
+    # a resonance above the first crossing lifts the gain through unity twice more
+    s = 2j * np.pi * FREQ
+    w0 = 2 * np.pi * 100e6
+    peak = w0 ** 2 / (s ** 2 + s * w0 / 30 + w0 ** 2)
+    loop = two_pole(FREQ, 1000, 1e4, 1e9) * peak
+    result = loops.stability(FREQ, loop)
+    first = loops.stability(FREQ, two_pole(FREQ, 1000, 1e4, 1e9))
+    assert result["crossover_hz"] > 50e6
+    assert result["margin_deg"] < first["margin_deg"] - 45
+
+
+def test_never_crossing_fails():
+    # the sweep stops well below the crossing near 10 MHz
+    with pytest.raises(ValueError, match="never crosses"):
+        loops.stability(FREQ[:150], two_pole(FREQ[:150], 1000, 1e4, 1e9))
+
+
+def test_loop_below_unity_fails():
+    with pytest.raises(ValueError, match="below unity"):
+        loops.stability(FREQ, two_pole(FREQ, 0.5, 1e4, 1e9))
+
+
+def test_positive_feedback_fails():
+    with pytest.raises(ValueError, match="not negative feedback"):
+        loops.stability(FREQ, two_pole(FREQ, 1000, 1e4, 1e8, sign=-1))
+
+
+@pytest.mark.parametrize("freq, loop, message", [
+    (FREQ[:2], np.ones(2), "three points"),
+    (FREQ, np.ones(FREQ.size - 1), "equal length"),
+    (FREQ, np.where(FREQ > 1e6, np.nan, 10), "NaN"),
+    (FREQ[::-1], two_pole(FREQ, 1000, 1e4, 1e8), "increasing"),
+])
+def test_bad_input_fails(freq, loop, message):
+    with pytest.raises(ValueError, match=message):
+        loops.stability(freq, loop)
+
+
+def test_tian_recovers_a_loaded_loop():
+    # amplifier -A with output impedance zo driving load zl, broken between the two
+    s = 2j * np.pi * FREQ
+    gain = 100 / (1 + s / (2 * np.pi * 1e6))
+    zo = 2e3 + 0 * s
+    zl = 1 / (1e-5 + s * 1e-12)
+    tv = gain + zo / zl
+    ti = (gain + 1) * zl / zo
+    expected = gain * zl / (zl + zo)
+    assert np.allclose(loops.tian(tv, ti), expected, rtol=1e-9)
+    # neither injection alone gives the loop gain
+    assert not np.allclose(tv, expected, rtol=0.05)
+
+
+BIQUAD = """.subckt espgmc_biquad1 INP INN OUTP OUTN VCM VSS
+xcmx XP XN VCM CMCX VBN PD VDD VSS espgmc_cmfb   ; node x
+xcmy OUTP OUTN VCM CMCY VBN PD VDD VSS espgmc_cmfb
+xgin INP INN XP XN CMCX VBN VBC VBP VDD VSS espgmc_gm
+.ends espgmc_biquad1
+"""
+
+
+def test_cut_renames_only_the_selected_output():
+    def senses_y(instance):
+        return instance.cell == "espgmc_cmfb" and instance.nodes[:2] == ["OUTP", "OUTN"]
+
+    text, old = netlist.replace_node(BIQUAD, "espgmc_biquad1", senses_y, 3, "cut_y1")
+    assert old == "CMCY"
+    assert "xcmy OUTP OUTN VCM cut_y1 VBN PD VDD VSS espgmc_cmfb" in text
+    assert "xcmx XP XN VCM CMCX" in text
+    assert text.count("CMCX") == 2
+
+
+def test_cut_without_a_match_fails():
+    with pytest.raises(ValueError, match="0 matching"):
+        netlist.replace_node(BIQUAD, "espgmc_biquad1", lambda instance: instance.name == "xcmz", 3, "cut")
+    with pytest.raises(ValueError, match="0 matching"):
+        netlist.replace_node(BIQUAD, "espgmc_biquad2", lambda instance: True, 3, "cut")
+
+
+def test_cut_with_two_matches_fails():
+    with pytest.raises(ValueError, match="2 matching"):
+        netlist.replace_node(BIQUAD, "espgmc_biquad1", lambda instance: instance.cell == "espgmc_cmfb", 3, "cut")
+
+
+def test_ports_map_to_the_parent():
+    cells = netlist.parse(BIQUAD)
+    cell = cells["espgmc_biquad1"]
+    binding = ["inp", "inn", "xdut.y1p", "xdut.y1n", "xdut.vcm", "0"]
+    assert netlist.hierarchical("xdut.xsection1", cell, "OUTP", binding) == "xdut.y1p"
+    assert netlist.hierarchical("xdut.xsection1", cell, "XP", binding) == "xdut.xsection1.xp"
+    assert netlist.hierarchical("xdut.xsection1", cell, "0", binding) == "0"
