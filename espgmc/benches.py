@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, resnoise
 from .session import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -142,15 +142,25 @@ def run_trim(filt):
 
 
 def run_noise(filt):
+    # every kit resistor counted once, by ngspice or by an injector
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    deck = harness(os.environ["SIGNOFF_HEADER"], netlist, filt.vdd)
+    library = [Path(netlist).read_text()] + [(ROOT / level).read_text() for level in LEVELS]
+    resistors = resnoise.prepare(filt.spice, deck, library, filt.temp)
+
     code, _ = trim_search(filt)
     # KLU breaks .noise, so the default solver stays
-    temp = filt.spice.analysis("noise v(outp,outn) vip dec 50 1e6 100e6")
+    temp = filt.spice.analysis("noise v(outp,outn) vip dec 50 1e6 100e6 1")
     plot = filt.spice.latest_plot("Noise Spectral Density Curves")
     freq = filt.spice.vector(f"{plot}.frequency").real
     density = filt.spice.vector(f"{plot}.onoise_spectrum").real
+    share = resnoise.resistor_noise(filt.spice, filt.spice.latest_plot("Integrated Noise"), resistors)
     return {
         "trim_code": code,
         "measure_temp_c": temp,
+        "kit_resistors": resistors["instances"],
+        "injected_resistors": len(resistors["injected"]),
+        "resistor_noise_uv": 1e6 * share,
         "noise_uv": measure.integrated_noise_uv(freq, density),
     }
 
