@@ -85,13 +85,14 @@ def _read(path):
         raise SpiceError(f"cannot read {path}: {failure}") from None
 
 
-def cut_circuit(netlist_text, levels):
-    """Netlist and level texts with every loop cut, and the top-level injection lines.
+def cut_circuit(texts):
+    """Texts by path with every loop cut, and the top-level injection lines.
 
-    Returns (netlist text, level texts by path, injection lines, loops). Each loop holds the nets of
-    its driver and load side and, for the node loops, the sensed pair.
+    A cell is cut in whichever text holds it, the sign-off netlist or a level file.
+    Returns (texts, injection lines, loops). Each loop holds the nets of its driver and
+    load side and, for the node loops, the sensed pair.
     """
-    texts = dict(levels)
+    texts = dict(texts)
     top_text = next((text for text in texts.values() if f".subckt {TOP_CELL} " in text.lower()), None)
     if top_text is None:
         raise ValueError(f"no level holds .subckt {TOP_CELL}")
@@ -130,14 +131,15 @@ def cut_circuit(netlist_text, levels):
         raise ValueError(f"{len(bias_instances)} instances of {BIAS_CELL} in {TOP_CELL}, one needed")
     bias_path = f"xdut.{bias_instances[0].name}".lower()
     bias_nodes = [netlist.hierarchical("xdut", top, net, binding) for net in bias_instances[0].nodes]
-    bias = netlist.parse(netlist_text).get(BIAS_CELL)
-    if bias is None:
-        raise ValueError(f"the sign-off netlist holds no .subckt {BIAS_CELL}")
+    source = next((key for key, text in texts.items() if f".subckt {BIAS_CELL} " in text.lower()), None)
+    if source is None:
+        raise ValueError(f"no netlist holds .subckt {BIAS_CELL}")
+    bias = netlist.parse(texts[source])[BIAS_CELL]
 
     def replica(instance):
         return instance.name.lower() == REPLICA_DEVICE
 
-    netlist_text, gate = netlist.replace_node(netlist_text, BIAS_CELL, replica, 1, "cut_vcm")
+    texts[source], gate = netlist.replace_node(texts[source], BIAS_CELL, replica, 1, "cut_vcm")
     if gate.lower() != "vcm":
         raise ValueError(f"{REPLICA_DEVICE} has its gate on {gate}, not on VCM")
     loops["vcm"] = {
@@ -150,26 +152,27 @@ def cut_circuit(netlist_text, levels):
     for name, loop in loops.items():
         injection.append(f"vinj_{name} {loop['driver']} {loop['load']} dc 0 ac 0")
         injection.append(f"iinj_{name} 0 {loop['load']} dc 0 ac 0")
-    return netlist_text, texts, injection, loops
+    return texts, injection, loops
 
 
 def harness(header, netlist_path, vdd):
     """The trimmed-bench harness with the netlist and levels inlined and cut."""
     lines = benches.harness(header, netlist_path, vdd).splitlines()
-    levels = {str(benches.ROOT / level): _read(benches.ROOT / level) for level in benches.LEVELS}
-    netlist_text, texts, injection, loops = cut_circuit(_read(netlist_path), levels)
+    paths = [str(netlist_path)] + [str(benches.ROOT / level) for level in benches.LEVELS]
+    texts, injection, loops = cut_circuit({path: _read(path) for path in paths})
     body = []
+    inlined = set()
     for line in lines:
-        if line == f".include {netlist_path}":
-            body.append(netlist_text)
-        elif line.startswith(".include ") and line[len(".include "):] in texts:
-            body.append(texts[line[len(".include "):]])
+        path = line[len(".include "):] if line.startswith(".include ") else None
+        if path in texts:
+            body.append(texts[path])
+            inlined.add(path)
         elif line.strip().lower() == ".end":
             body += injection
             body.append(line)
         else:
             body.append(line)
-    if netlist_text not in body or sum(text in body for text in texts.values()) != len(texts):
+    if inlined != set(texts):
         raise ValueError("the bench harness no longer includes the netlist and every level")
     return "\n".join(body), loops
 

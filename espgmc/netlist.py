@@ -116,13 +116,6 @@ def flatten(cells, top, path, binding, leaf):
     return found
 
 
-def find_instances(cells, parent, child):
-    """Instances of `child` in `parent`, which must exist."""
-    if parent.lower() not in cells:
-        raise ValueError(f"no subcircuit {parent}")
-    return [inst for inst in cells[parent.lower()].instances if inst.cell.lower() == child.lower()]
-
-
 def replace_node(text, parent, select, index, new_net):
     """Text with node `index` of exactly one instance in `parent` renamed.
 

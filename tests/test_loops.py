@@ -123,3 +123,48 @@ def test_ports_map_to_the_parent():
     assert netlist.hierarchical("xdut.xsection1", cell, "OUTP", binding) == "xdut.y1p"
     assert netlist.hierarchical("xdut.xsection1", cell, "XP", binding) == "xdut.xsection1.xp"
     assert netlist.hierarchical("xdut.xsection1", cell, "0", binding) == "0"
+
+
+TOP = """.subckt espgmc INP INN OUTP OUTN VDD VSS
+xbias EN VBN VCM VDD VSS espgmc_bias
+xsection1 INP INN Y1P Y1N VCM VSS espgmc_biquad1
+xsection2 Y1P Y1N Y2P Y2N VCM VSS espgmc_biquad2
+.ends espgmc
+"""
+BIAS = """.subckt espgmc_bias EN VBN VCM VDD VSS
+xpr xr VCM tail VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 $ pf
+.ends espgmc_bias
+"""
+
+
+def texts(bias=BIAS):
+    return {
+        "netlist": bias,
+        "biquad1": BIQUAD,
+        "biquad2": BIQUAD.replace("biquad1", "biquad2"),
+        "top": TOP,
+    }
+
+
+def test_every_loop_is_cut_and_injected():
+    cut, injection, found = loops.cut_circuit(texts())
+    assert "xcmx XP XN VCM cut_x1" in cut["biquad1"]
+    assert "xcmy OUTP OUTN VCM cut_y2" in cut["biquad2"]
+    assert "xpr xr cut_vcm tail VSS" in cut["netlist"]
+    assert found["y1"] == {"driver": "xdut.xsection1.cut_y1", "load": "xdut.xsection1.cmcy",
+                           "pair": ["xdut.y1p", "xdut.y1n"]}
+    assert found["vcm"]["driver"] == "xdut.vcm"
+    assert found["vcm"]["load"] == "xdut.xbias.cut_vcm"
+    assert "vinj_x2 xdut.xsection2.cut_x2 xdut.xsection2.cmcx dc 0 ac 0" in injection
+    assert "iinj_x2 0 xdut.xsection2.cmcx dc 0 ac 0" in injection
+    assert len(injection) == 10
+
+
+def test_replica_gate_off_vcm_fails():
+    with pytest.raises(ValueError, match="not on VCM"):
+        loops.cut_circuit(texts(BIAS.replace("xr VCM tail", "xr VBN tail")))
+
+
+def test_missing_replica_fails():
+    with pytest.raises(ValueError, match="0 matching"):
+        loops.cut_circuit(texts(BIAS.replace("xpr ", "xpq ")))
