@@ -85,6 +85,13 @@ def _read(path):
         raise SpiceError(f"cannot read {path}: {failure}") from None
 
 
+def _holder(texts, cell):
+    found = [key for key, text in texts.items() if f".subckt {cell} " in text.lower()]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} netlists hold .subckt {cell}, one needed")
+    return found[0]
+
+
 def cut_circuit(texts):
     """Texts by path with every loop cut, and the top-level injection lines.
 
@@ -93,10 +100,7 @@ def cut_circuit(texts):
     load side and, for the node loops, the sensed pair.
     """
     texts = dict(texts)
-    top_text = next((text for text in texts.values() if f".subckt {TOP_CELL} " in text.lower()), None)
-    if top_text is None:
-        raise ValueError(f"no level holds .subckt {TOP_CELL}")
-    top = netlist.parse(top_text)[TOP_CELL]
+    top = netlist.parse(texts[_holder(texts, TOP_CELL)])[TOP_CELL]
     # the harness instantiates the top cell as xdut
     binding = [f"xdut.{port}".lower() for port in top.ports]
     loops = {}
@@ -108,9 +112,7 @@ def cut_circuit(texts):
         section = sections[0]
         path = f"xdut.{section.name}".lower()
         section_nodes = [netlist.hierarchical("xdut", top, net, binding) for net in section.nodes]
-        source = next((key for key, text in texts.items() if f".subckt {cell} " in text.lower()), None)
-        if source is None:
-            raise ValueError(f"no level holds .subckt {cell}")
+        source = _holder(texts, cell)
         cells = netlist.parse(texts[source])
         driver = f"cut_{name}"
 
@@ -125,15 +127,13 @@ def cut_circuit(texts):
             "pair": [netlist.hierarchical(path, cells[cell], net, section_nodes) for net in pair],
         }
 
-    # vcm replica: the bias comes from the sign-off netlist
+    # vcm replica in the bias
     bias_instances = [inst for inst in top.instances if inst.cell.lower() == BIAS_CELL]
     if len(bias_instances) != 1:
         raise ValueError(f"{len(bias_instances)} instances of {BIAS_CELL} in {TOP_CELL}, one needed")
     bias_path = f"xdut.{bias_instances[0].name}".lower()
     bias_nodes = [netlist.hierarchical("xdut", top, net, binding) for net in bias_instances[0].nodes]
-    source = next((key for key, text in texts.items() if f".subckt {BIAS_CELL} " in text.lower()), None)
-    if source is None:
-        raise ValueError(f"no netlist holds .subckt {BIAS_CELL}")
+    source = _holder(texts, BIAS_CELL)
     bias = netlist.parse(texts[source])[BIAS_CELL]
 
     def replica(instance):
