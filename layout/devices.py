@@ -6,7 +6,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20), "polyres": (66, 13),
     "capm": (89, 44), "boundary": (235, 4),
     "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5),
@@ -169,7 +169,8 @@ class Resistor:
         c.box("poly", -half_w, -top, half_w, top)
         c.box("polyres", -half_w, -half_l, half_w, half_l)
         c.box("npc", -half_w - 95, -top - 95, half_w + 95, top + 95)
-        c.box("rpm", -half_w - 200, -top - 200, half_w + 200, top + 200)
+        rpm_half = max(half_w + 200, 635)
+        c.box("rpm", -rpm_half, -top - 200, rpm_half, top + 200)
         c.box("psdm", -half_w - 110, -top - 110, half_w + 110, top + 110)
         slots = max(1, (2 * half_w - 160 + 520) // SLOT_PITCH)
         span = slots * SLOT_W + (slots - 1) * 520

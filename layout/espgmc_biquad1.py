@@ -28,11 +28,11 @@ ROW_GAP = 1000
 
 # schematic
 
-def read_subckts(names):
+def read_subckts(names, folder=ROOT / "circuits"):
     cells = {}
     for name in names:
         current = None
-        lines = (ROOT / "circuits" / f"{name}.spice").read_text().splitlines()
+        lines = (Path(folder) / f"{name}.spice").read_text().splitlines()
         joined = []
         for line in lines:
             line = line.split(";")[0].split(" $ ")[0].rstrip()
@@ -90,6 +90,12 @@ class CellBuilder:
             self.cache[key] = Mos(self.layout, name, kind, w, l, fingers, lvt="lvt" in model)
         return self.cache[key]
 
+    def mim_cell(self, w, l):
+        key = ("mim", w, l)
+        if key not in self.cache:
+            self.cache[key] = Mim(self.layout, f"{self.name}_c{len(self.cache)}", w, l)
+        return self.cache[key]
+
     def res_cell(self, w, l):
         key = ("res", w, l)
         if key not in self.cache:
@@ -120,6 +126,14 @@ class CellBuilder:
             below = sorted({item["nets"][2] for item, _ in placed} | {row_bulk})
             above = sorted({item["nets"][0] for item, _ in placed} | {item["nets"][1] for item, _ in placed})
             band_bottom, band_top = -1700, max(cell.bar_top for _, cell in placed) + 600
+        elif kind == "c":
+            for name, part, count in parts:
+                item = device(self.schematic, name)
+                placed.append((item, self.mim_cell(item["params"]["w"], item["params"]["l"])))
+            below = sorted({item["nets"][1] for item, _ in placed})
+            above = sorted({item["nets"][0] for item, _ in placed})
+            top = max(cell.size[1] for _, cell in placed) + 2600
+            band_bottom, band_top = -1200, top
         else:
             for name, part, count in parts:
                 item = device(self.schematic, name)
@@ -146,6 +160,9 @@ class CellBuilder:
             if kind in ("n", "p"):
                 self.place_mos(item, cell, x, origin, channel_low, channel_high)
                 x += cell.width + DEVICE_GAP
+            elif kind == "c":
+                self.place_mim(item, cell, x, origin, channel_low, channel_high)
+                x += cell.size[0] + 2000
             else:
                 x += cell.half_w + 1000
                 self.place_res(item, cell, x, origin, channel_low, channel_high)
@@ -219,6 +236,23 @@ class CellBuilder:
         c.via1(sources[0] - 165, low1, sources[0] + 165, low2 + 30)
         self.drops.append((low, source, sources[0], low2))
 
+    def place_mim(self, item, cell, x, y, low, high):
+        """Top plate strapped up on met4 to the channel above, bottom plate down on met3."""
+        c = self.canvas
+        c.place(cell.canvas, x, y)
+        top_net, bottom_net = item["nets"][0], item["nets"][1]
+        cw, cl = cell.size
+        x1, y1, x2, y2 = cell.top_plate
+        mid = x + cw // 2
+        # the met3 landing keeps 1.34 um from the capacitor (capm.11)
+        c.box("met4", mid - 300, y + y2 - 200, mid + 300, y + cl + 2200)
+        c.via3(mid - 300, y + cl + 1600, mid + 300, y + cl + 2200)
+        c.via2(mid - 300, y + cl + 1600, mid + 300, y + cl + 2200)
+        self.drops.append((high, top_net, mid, y + cl + 1900))
+        c.box("met3", mid - 300, y - 1000, mid + 300, y)
+        c.via2(mid - 300, y - 1000, mid + 300, y - 400)
+        self.drops.append((low, bottom_net, mid, y - 700))
+
     def place_res(self, item, cell, x, y, low, high):
         c = self.canvas
         c.place(cell.canvas, x, y)
@@ -263,27 +297,236 @@ class CellBuilder:
             self.canvas.label("met4", net, self.spine_x[net], (low + high) // 2)
 
 
-def bulk_net(kind):
-    return "VSS" if kind == "n" else "VDD"
+class TrimBuilder(CellBuilder):
+    """Switch row below a unit-capacitor array, one array row a bit group and side.
+
+    Rows from the switches up: P mixed, N mixed, P bit 3, N bit 3, then P and N bit 4
+    twice. Each group reaches its switch track by a met4 drop in a gap between unit
+    columns; a full row's bottom plate is one met3 sheet, so the drop lands anywhere
+    in it. Top plates join on met5, one strap a row, to the met4 spine of P or N.
+    The mixed rows end in a dummy unit whose plates are shorted.
+    """
+
+    COLUMNS = 8
+    GAP = 2600
+
+    def __init__(self, layout, schematic):
+        switches = [d for d in schematic["devices"] if "nfet" in d["model"]]
+        rows = [{"kind": "n", "parts": [(d["name"], 0, 1) for d in switches]}]
+        super().__init__(layout, "espgmc_trim", schematic, rows)
+        self.units = [d for d in schematic["devices"] if "cap_mim" in d["model"]]
+        sizes = {(d["params"]["w"], d["params"]["l"]) for d in self.units}
+        if len(sizes) != 1:
+            raise ValueError(f"trim bank units differ in size: {sorted(sizes)}")
+        self.unit = self.mim_cell(*sizes.pop())
+
+    def groups(self, side):
+        counts = {}
+        for d in self.units:
+            if d["nets"][0] == side:
+                counts[d["nets"][1]] = counts.get(d["nets"][1], 0) + 1
+        return sorted(counts.items(), key=lambda item: -item[1])
+
+    def build(self):
+        y = 0
+        for row in self.rows:
+            y = self.build_row(row, y) + ROW_GAP
+        ports = self.schematic["ports"]
+        top_p, top_n = ports[0], ports[1]
+        by_side = {top_p: self.groups(top_p), top_n: self.groups(top_n)}
+        for side, groups in by_side.items():
+            if [count for _, count in groups] != [16, 8, 4, 2, 1]:
+                raise ValueError(f"trim bank side {side} is not binary 16-8-4-2-1: {groups}")
+        names = {side: [net for net, _ in groups] for side, groups in by_side.items()}
+
+        cw, cl = self.unit.size
+        pitch_x = cw + self.GAP
+        pitch_y = cl + self.GAP
+        x0 = 3000
+        y0 = y + 2000
+        self.array_x0 = x0
+
+        def slot(gap, which):
+            right_edge = x0 + gap * pitch_x + cw
+            return right_edge + (700 if which == 1 else 1900)
+
+        # (side, [(net, first column, units)], {net: (gap, slot)})
+        p4, p3, p2, p1, p0 = names[top_p]
+        n4, n3, n2, n1, n0 = names[top_n]
+        layout_rows = [
+            (top_p, [(p2, 0, 4), (p1, 4, 2), (p0, 6, 1), (None, 7, 1)]),
+            (top_n, [(None, 0, 1), (n0, 1, 1), (n1, 2, 2), (n2, 4, 4)]),
+            (top_p, [(p3, 0, 8)]),
+            (top_n, [(n3, 0, 8)]),
+            (top_p, [(p4, 0, 8)]),
+            (top_n, [(n4, 0, 8)]),
+            (top_p, [(p4, 0, 8)]),
+            (top_n, [(n4, 0, 8)]),
+        ]
+        drops = {p4: (2, 1), p3: (1, 1), p2: (0, 1), p1: (4, 1), p0: (6, 1),
+                 n4: (1, 2), n3: (3, 2), n2: (5, 2), n1: (2, 2), n0: (0, 2)}
+        c = self.canvas
+        lowest = {}
+        straps = []
+        for index, (side, groups) in enumerate(layout_rows):
+            row_y = y0 + index * pitch_y
+            for net, first, count in groups:
+                for k in range(count):
+                    c.place(self.unit.canvas, x0 + (first + k) * pitch_x, row_y)
+                sheet_x1 = x0 + first * pitch_x - 200
+                sheet_x2 = x0 + (first + count - 1) * pitch_x + cw + 200
+                c.box("met3", sheet_x1, row_y - 200, sheet_x2, row_y + cl + 200)
+                if net is None:
+                    self.short_dummy(x0 + first * pitch_x, row_y, at_right=(first == self.COLUMNS - 1))
+                    continue
+                for k in range(count):
+                    ux = x0 + (first + k) * pitch_x
+                    c.box("via4", ux + cw // 2 - 400, row_y + cl // 2 - 400, ux + cw // 2 + 400, row_y + cl // 2 + 400)
+                gap, which = drops[net]
+                xd = slot(gap, which)
+                # a single unit reaches its slot through a met3 tab
+                c.box("met3", min(sheet_x2, xd - 300), row_y + cl // 2 - 300, max(sheet_x1, xd + 300), row_y + cl // 2 + 300)
+                c.via3(xd - 300, row_y + cl // 2 - 300, xd + 300, row_y + cl // 2 + 300)
+                lowest[net] = max(lowest.get(net, 0), row_y + cl // 2 + 300)
+            straps.append((side, row_y + cl // 2))
+        for net, top_y in lowest.items():
+            gap, which = drops[net]
+            xd = slot(gap, which)
+            track = self.tracks[(1, net)]
+            c.box("met4", xd - 300, track - 300, xd + 300, top_y)
+            c.via3(xd - 300, track - 250, xd + 300, track + 250)
+        array_top = y0 + len(layout_rows) * pitch_y
+        self.array_right = x0 + self.COLUMNS * pitch_x
+        # P and N get tracks above the array, so that their spines exist
+        self.channels.append((array_top, [top_n, top_p]))
+        channel = len(self.channels) - 1
+        for k, net in enumerate([top_n, top_p]):
+            self.tracks[(channel, net)] = array_top + CHANNEL_MARGIN + k * TRACK_PITCH + TRACK_W // 2
+        self.width = max(self.width, self.array_right + 1000)
+        self.spines()
+        for side, strap_y in straps:
+            spine = self.spine_x[side]
+            c.box("met5", x0 - 800, strap_y - 800, spine + 800, strap_y + 800)
+            c.box("met4", spine - SPINE_W // 2, strap_y - 800, spine + SPINE_W // 2, self.tracks[(channel, side)])
+            c.box("met4", spine - 600, strap_y - 600, spine + 600, strap_y + 600)
+            c.box("via4", spine - 400, strap_y - 400, spine + 400, strap_y + 400)
+        for side in (top_p, top_n):
+            low, high = self.spine_span[side]
+            self.spine_span[side] = (min(strap for s, strap in straps if s == side) - 800, high)
+        return self
+
+    def short_dummy(self, ux, row_y, at_right):
+        """Top plate out to the array edge on met4, down to a met3 tab of its own sheet."""
+        c = self.canvas
+        cw, cl = self.unit.size
+        if at_right:
+            x1, x2 = ux + cw - 400, ux + cw + 1400
+            tab = (ux + cw, ux + cw + 1400)
+        else:
+            x1, x2 = ux - 1400, ux + 400
+            tab = (ux - 1400, ux)
+        c.box("met4", x1, row_y + cl // 2 - 300, x2, row_y + cl // 2 + 300)
+        c.box("met3", tab[0], row_y + cl // 2 - 300, tab[1], row_y + cl // 2 + 300)
+        via_x = tab[1] - 700 if at_right else tab[0] + 100
+        c.via3(via_x, row_y + cl // 2 - 300, via_x + 600, row_y + cl // 2 + 300)
+
+
+# rows of each leaf cell; a part is (instance, index, parts it is split into)
+
+def pair(first, second):
+    """Two matched devices split in halves, first-second-second-first."""
+    return [(first, 0, 2), (second, 0, 2), (second, 1, 2), (first, 1, 2)]
+
+
+TRANSCONDUCTOR_ROWS = [
+    {"kind": "n", "parts": pair("xtailp", "xtailn")},
+    {"kind": "n", "parts": pair("xinp", "xinn")},
+    {"kind": "r", "parts": [("xrdeg", 0, 1)]},
+    {"kind": "n", "parts": pair("xcasp", "xcasn")},
+    {"kind": "p", "parts": pair("xfixp", "xfixn") + [("xcmp", 0, 1), ("xcmn", 0, 1)]},
+    {"kind": "r", "parts": [("xrfixp", 0, 1), ("xrcmp", 0, 1), ("xrcmn", 0, 1), ("xrfixn", 0, 1)]},
+]
+
+CMFB_ROWS = [
+    {"kind": "n", "parts": [("xtail", 0, 1), ("xsink", 0, 1), ("xclampp", 0, 1), ("xclampn", 0, 1), ("xinvn", 0, 1)]},
+    {"kind": "n", "parts": [("xsenp", 0, 1), ("xrefp", 0, 1), ("xrefn", 0, 1), ("xsenn", 0, 1), ("xfollow", 0, 1)]},
+    {"kind": "p", "parts": [("xinvp", 0, 1), ("xclampc", 0, 1)]},
+    {"kind": "r", "parts": [("xrsenp", 0, 1), ("xrrefp", 0, 1), ("xrrefn", 0, 1), ("xrsenn", 0, 1), ("xrgate", 0, 1)]},
+]
+
+
+def fixed_rows(devices):
+    mos = [(d["name"], 0, 1) for d in devices if "fet" in d["model"]]
+    mim = [(d["name"], 0, 1) for d in devices if "cap_mim" in d["model"]]
+    return [{"kind": "n", "parts": mos}, {"kind": "c", "parts": mim}]
+
+
+BUS_W = 800
+BUS_PITCH = 1600
+CELL_GAP = 4000
+
+
+def assemble(layout, schematic):
+    biquad = schematic["espgmc_biquad1"]
+    leaves = {}
+    leaves["espgmc_gm"] = CellBuilder(layout, "espgmc_gm", schematic["espgmc_gm"], TRANSCONDUCTOR_ROWS).build()
+    leaves["espgmc_gmq1"] = CellBuilder(layout, "espgmc_gmq1", schematic["espgmc_gmq1"], TRANSCONDUCTOR_ROWS).build()
+    leaves["espgmc_cmfb"] = CellBuilder(layout, "espgmc_cmfb", schematic["espgmc_cmfb"], CMFB_ROWS).build()
+    leaves["espgmc_trim"] = TrimBuilder(layout, schematic["espgmc_trim"]).build()
+    kit = [d for d in biquad["devices"] if d["model"].startswith("sky130_fd_pr__")]
+    ideal = [d for d in biquad["devices"] if d["model"] not in leaves and not d["model"].startswith("sky130_fd_pr__")]
+    if ideal:
+        raise ValueError("espgmc_biquad1 holds elements that cannot be drawn: " + ", ".join(d["name"] for d in ideal))
+    nets = sorted({net for d in kit for net in d["nets"]})
+    fixed = {"ports": nets, "devices": kit}
+    leaves["fixed"] = CellBuilder(layout, "espgmc_biquad1_fixed", fixed, fixed_rows(kit), max_finger=10.0).build()
+
+    top = Canvas(layout, "espgmc_biquad1")
+    placements = [(d["name"], leaves[d["model"]], dict(zip(schematic[d["model"]]["ports"], d["nets"])))
+                  for d in biquad["devices"] if d["model"] in leaves]
+    placements.append(("fixed", leaves["fixed"], {net: net for net in nets}))
+    connections = {}
+    x = 0
+    height = 0
+    spines = []
+    for name, builder, mapping in placements:
+        top.place(builder.canvas, x, 0)
+        for port, net in mapping.items():
+            spine_x = x + builder.spine_x[port]
+            low, high = builder.spine_span[port]
+            spines.append((net, spine_x, high + 400))
+            connections.setdefault(net, []).append(spine_x)
+        height = max(height, max(high for low, high in builder.spine_span.values()) + 400)
+        x += builder.total_width + CELL_GAP
+    width = x - CELL_GAP
+
+    ports = biquad["ports"]
+    bus_nets = sorted(net for net, xs in connections.items() if len(xs) > 1 or net in ports)
+    bus_y = {net: height + 2000 + k * BUS_PITCH for k, net in enumerate(bus_nets)}
+    for net in bus_nets:
+        xs = connections[net]
+        y = bus_y[net]
+        top.box("met3", min(xs) - 600, y - BUS_W // 2, max(xs) + 600, y + BUS_W // 2)
+    for net, spine_x, spine_top in spines:
+        if net not in bus_y:
+            continue
+        y = bus_y[net]
+        top.box("met4", spine_x - SPINE_W // 2, spine_top - 400, spine_x + SPINE_W // 2, y + BUS_W // 2)
+        top.via3(spine_x - SPINE_W // 2, y - BUS_W // 2, spine_x + SPINE_W // 2, y + BUS_W // 2)
+    for net in ports:
+        if net not in bus_y:
+            raise ValueError(f"port {net} reaches no cell")
+        top.label("met3", net, min(connections[net]), bus_y[net])
+    return top
 
 
 def main(argv):
     out = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "layout" / "espgmc_biquad1.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
-    schematic = read_subckts(CIRCUITS)
     layout = db.Layout()
     layout.dbu = 0.001
-    gm = schematic["espgmc_gm"]
-    rows = [
-        {"kind": "n", "parts": [("xtailp", 0, 2), ("xtailn", 0, 2), ("xtailn", 1, 2), ("xtailp", 1, 2)]},
-        {"kind": "n", "parts": [("xinp", 0, 2), ("xinn", 0, 2), ("xinn", 1, 2), ("xinp", 1, 2)]},
-        {"kind": "r", "parts": [("xrdeg", 0, 1)]},
-        {"kind": "n", "parts": [("xcasp", 0, 2), ("xcasn", 0, 2), ("xcasn", 1, 2), ("xcasp", 1, 2)]},
-        {"kind": "p", "parts": [("xfixp", 0, 2), ("xfixn", 0, 2), ("xcmp", 0, 1), ("xcmn", 0, 1), ("xfixn", 1, 2), ("xfixp", 1, 2)]},
-        {"kind": "r", "parts": [("xrfixp", 0, 1), ("xrcmp", 0, 1), ("xrcmn", 0, 1), ("xrfixn", 0, 1)]},
-    ]
-    cell = CellBuilder(layout, "espgmc_gm", gm, rows).build()
-    cell.label_ports()
+    folder = argv[2] if len(argv) > 2 else ROOT / "circuits"
+    assemble(layout, read_subckts(CIRCUITS, folder))
     layout.write(str(out))
 
 
