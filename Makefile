@@ -4,9 +4,12 @@ JOBS ?= 8
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIG := signoff/espgmc.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := response dc wake noise
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT := build/layout/espgmc_biquad1.gds
 
-.PHONY: all typical test pytest signoff venv plots clean
+.PHONY: all typical test pytest signoff venv plots layout layout-png clean
 
 all: typical
 
@@ -28,8 +31,20 @@ test: pytest signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q
 
-signoff: $(PYTHON)
-	signoff run $(CONFIG) -j $(JOBS)
+# each configuration's last line is its verdict
+signoff: $(PYTHON) $(LAYOUT)
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/espgmc_biquad1.py layout/devices.py $(wildcard circuits/*.spice)
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/espgmc_biquad1.py $@
+
+layout-png: $(LAYOUT)
+	$(KLAYOUT_PYTHON) layout/picture.py $(LAYOUT) doc/plots/layout_biquad1.png
 
 plots: $(PYTHON)
 	$(PYTHON) -m espgmc.plots doc/plots
