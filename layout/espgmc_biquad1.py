@@ -65,6 +65,35 @@ def device(cell, name):
     raise KeyError(f"{name} is not in the schematic")
 
 
+def partners(a, b):
+    """Two nets of one differential pair differ in one p/n letter."""
+    if len(a) != len(b) or a == b:
+        return False
+    diff = [(x, y) for x, y in zip(a.lower(), b.lower()) if x != y]
+    return len(diff) == 1 and set(diff[0]) == {"p", "n"}
+
+
+def spread(nets):
+    """Order tracks so that the two nets of a pair never run side by side.
+
+    The positive nets go first and their partners last, with the single-ended
+    nets between them, or an empty track where there are none.
+    """
+    nets = sorted(set(nets))
+    first, last, middle = [], [], []
+    for net in nets:
+        partner = next((other for other in nets if partners(net, other)), None)
+        if partner is None:
+            middle.append(net)
+        elif partner in first:
+            last.append(net)
+        else:
+            first.append(net)
+    if first and not middle:
+        middle = [None]
+    return first + middle + last
+
+
 # one leaf cell: rows of devices, a routing channel above and below each row,
 # and a met4 spine a net at the right edge joining its tracks
 
@@ -78,6 +107,7 @@ class CellBuilder:
         self.max_finger = max_finger
         self.tracks = {}     # (channel, net) -> y
         self.drops = []      # (channel, net, x, y_from)
+        self.landings = []   # (channel, net, x) reached from above on met4
         self.channels = []   # (y_bottom, nets in order)
         self.width = 0
         self.cache = {}
@@ -123,23 +153,23 @@ class CellBuilder:
             if len(bulk) != 1:
                 raise ValueError(f"{self.name}: a row shares one bulk, found {sorted(bulk)}")
             row_bulk = bulk.pop()
-            below = sorted({item["nets"][2] for item, _ in placed} | {row_bulk})
-            above = sorted({item["nets"][0] for item, _ in placed} | {item["nets"][1] for item, _ in placed})
+            below = spread({item["nets"][2] for item, _ in placed} | {row_bulk})
+            above = spread({item["nets"][0] for item, _ in placed} | {item["nets"][1] for item, _ in placed})
             band_bottom, band_top = -1700, max(cell.bar_top for _, cell in placed) + 600
         elif kind == "c":
             for name, part, count in parts:
                 item = device(self.schematic, name)
                 placed.append((item, self.mim_cell(item["params"]["w"], item["params"]["l"])))
-            below = sorted({item["nets"][1] for item, _ in placed})
-            above = sorted({item["nets"][0] for item, _ in placed})
+            below = spread({item["nets"][1] for item, _ in placed})
+            above = spread({item["nets"][0] for item, _ in placed})
             top = max(cell.size[1] for _, cell in placed) + 2600
             band_bottom, band_top = -1200, top
         else:
             for name, part, count in parts:
                 item = device(self.schematic, name)
                 placed.append((item, self.res_cell(item["params"]["w"], item["params"]["l"])))
-            below = sorted({item["nets"][1] for item, _ in placed})
-            above = sorted({item["nets"][0] for item, _ in placed})
+            below = spread({item["nets"][1] for item, _ in placed})
+            above = spread({item["nets"][0] for item, _ in placed})
             top = max(cell.top for _, cell in placed)
             band_bottom, band_top = -top, top
 
@@ -151,7 +181,8 @@ class CellBuilder:
         self.channels.append((high_y, above))
         for index, (y_bottom, nets) in ((channel_low, self.channels[channel_low]), (channel_high, self.channels[channel_high])):
             for k, net in enumerate(nets):
-                self.tracks[(index, net)] = y_bottom + CHANNEL_MARGIN + k * TRACK_PITCH + TRACK_W // 2
+                if net is not None:
+                    self.tracks[(index, net)] = y_bottom + CHANNEL_MARGIN + k * TRACK_PITCH + TRACK_W // 2
 
         c = self.canvas
         x = 2000
@@ -265,13 +296,19 @@ class CellBuilder:
 
     def spines(self):
         c = self.canvas
-        nets = sorted({net for (_, net) in self.tracks})
+        nets = spread({net for (_, net) in self.tracks})
         self.spine_x = {}
         for k, net in enumerate(nets):
-            self.spine_x[net] = self.width + k * SPINE_PITCH + SPINE_W // 2
+            if net is not None:
+                self.spine_x[net] = self.width + k * SPINE_PITCH + SPINE_W // 2
+        # each track runs from its leftmost drop to its spine
+        starts = {}
+        for channel, net, x, *_ in self.drops + self.landings:
+            starts[(channel, net)] = min(starts.get((channel, net), x), x)
         for (channel, net), y in self.tracks.items():
             x_end = self.spine_x[net] + SPINE_W // 2
-            c.box("met3", 0, y - TRACK_W // 2, x_end, y + TRACK_W // 2)
+            x_start = starts.get((channel, net), x_end - SPINE_W) - 400
+            c.box("met3", x_start, y - TRACK_W // 2, x_end, y + TRACK_W // 2)
         for channel, net, x, y_from in self.drops:
             y = self.tracks[(channel, net)]
             c.box("met2", x - DROP_W // 2, min(y, y_from), x + DROP_W // 2, max(y, y_from))
@@ -395,6 +432,7 @@ class TrimBuilder(CellBuilder):
             track = self.tracks[(1, net)]
             c.box("met4", xd - 300, track - 300, xd + 300, top_y)
             c.via3(xd - 300, track - 250, xd + 300, track + 250)
+            self.landings.append((1, net, xd))
         array_top = y0 + len(layout_rows) * pitch_y
         self.array_right = x0 + self.COLUMNS * pitch_x
         # P and N get tracks above the array, so that their spines exist
@@ -477,14 +515,25 @@ def assemble(layout, schematic):
     ideal = [d for d in biquad["devices"] if d["model"] not in leaves and not d["model"].startswith("sky130_fd_pr__")]
     if ideal:
         raise ValueError("espgmc_biquad1 holds elements that cannot be drawn: " + ", ".join(d["name"] for d in ideal))
-    nets = sorted({net for d in kit for net in d["nets"]})
-    fixed = {"ports": nets, "devices": kit}
-    leaves["fixed"] = CellBuilder(layout, "espgmc_biquad1_fixed", fixed, fixed_rows(kit), max_finger=10.0).build()
+    # node capacitors beside the cells of their own node, to keep the node wires short
+    fixed = {}
+    for node, nets in (("x", {"XP", "XN"}), ("y", {"OUTP", "OUTN"})):
+        devices = [d for d in kit if nets & set(d["nets"])]
+        ports = sorted({net for d in devices for net in d["nets"]})
+        fixed[node] = (CellBuilder(layout, f"espgmc_biquad1_fixed_{node}", {"ports": ports, "devices": devices},
+                                   fixed_rows(devices), max_finger=10.0).build(), ports)
+    if sum(len(builder.schematic["devices"]) for builder, _ in fixed.values()) != len(kit):
+        raise ValueError("a fixed device of espgmc_biquad1 is on neither node")
 
     top = Canvas(layout, "espgmc_biquad1")
-    placements = [(d["name"], leaves[d["model"]], dict(zip(schematic[d["model"]]["ports"], d["nets"])))
-                  for d in biquad["devices"] if d["model"] in leaves]
-    placements.append(("fixed", leaves["fixed"], {net: net for net in nets}))
+    cells = {d["name"]: (leaves[d["model"]], dict(zip(schematic[d["model"]]["ports"], d["nets"])))
+             for d in biquad["devices"] if d["model"] in leaves}
+    for node, (builder, ports) in fixed.items():
+        cells[f"fixed_{node}"] = (builder, {net: net for net in ports})
+    order = ["xgin", "xgq", "xcmx", "xtrimx", "fixed_x", "xgfb", "xgfwd", "fixed_y", "xtrimy", "xcmy"]
+    if sorted(order) != sorted(cells):
+        raise ValueError(f"placement order {order} does not match the cells {sorted(cells)}")
+    placements = [(name, *cells[name]) for name in order]
     connections = {}
     x = 0
     height = 0
@@ -501,8 +550,9 @@ def assemble(layout, schematic):
     width = x - CELL_GAP
 
     ports = biquad["ports"]
-    bus_nets = sorted(net for net, xs in connections.items() if len(xs) > 1 or net in ports)
-    bus_y = {net: height + 2000 + k * BUS_PITCH for k, net in enumerate(bus_nets)}
+    bus_nets = spread(net for net, xs in connections.items() if len(xs) > 1 or net in ports)
+    bus_y = {net: height + 2000 + k * BUS_PITCH for k, net in enumerate(bus_nets) if net is not None}
+    bus_nets = [net for net in bus_nets if net is not None]
     for net in bus_nets:
         xs = connections[net]
         y = bus_y[net]
