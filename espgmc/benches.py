@@ -16,7 +16,9 @@ from . import measure, resnoise
 from .session import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["circuits/espgmc_biquad1.spice", "circuits/espgmc_biquad2.spice", "circuits/espgmc.spice"]
+# every cell of the filter; sign-off supplies some, drawn ones extracted
+CELLS = ["espgmc_gm", "espgmc_gmq1", "espgmc_gmq2", "espgmc_cmfb", "espgmc_trim", "espgmc_bias",
+         "espgmc_buffer", "espgmc_biquad1", "espgmc_biquad2", "espgmc"]
 CODES = range(32)
 TRIM_TEMP = 27.0
 TARGET_HZ = 50e6
@@ -24,9 +26,18 @@ TONE_HZ = 10e6
 TONE_AMPLITUDE = 0.075
 
 
+def levels(netlist):
+    """Schematic files of the cells that the sign-off netlist does not hold."""
+    try:
+        text = Path(netlist).read_text().lower()
+    except OSError as failure:
+        raise SpiceError(f"cannot read {netlist}: {failure}") from None
+    return [ROOT / "circuits" / f"{cell}.spice" for cell in CELLS if f".subckt {cell} " not in text]
+
+
 def harness(header, netlist, vdd):
     includes = [f".include {header}", f".include {netlist}"]
-    includes += [f".include {ROOT / level}" for level in LEVELS]
+    includes += [f".include {level}" for level in levels(netlist)]
     return "\n".join([
         "espgmc trimmed bench",
         *includes,
@@ -145,7 +156,7 @@ def run_noise(filt):
     # every kit resistor counted once, by ngspice or by an injector
     netlist = os.environ["SIGNOFF_NETLIST"]
     deck = harness(os.environ["SIGNOFF_HEADER"], netlist, filt.vdd)
-    library = [Path(netlist).read_text()] + [(ROOT / level).read_text() for level in LEVELS]
+    library = [Path(netlist).read_text()] + [level.read_text() for level in levels(netlist)]
     resistors = resnoise.prepare(filt.spice, deck, library, filt.temp)
 
     code, _ = trim_search(filt)

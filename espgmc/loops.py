@@ -120,7 +120,16 @@ def cut_circuit(texts):
             return (instance.cell.lower() == CMFB_CELL
                     and [node.lower() for node in instance.nodes[:2]] == [node.lower() for node in pair])
 
-        texts[source], load = netlist.replace_node(texts[source], cell, senses, CMC_PORT, driver)
+        if any(senses(instance) for instance in cells[cell.lower()].instances):
+            texts[source], load = netlist.replace_node(texts[source], cell, senses, CMC_PORT, driver)
+        else:
+            # a drawn section is flat, so its amplifier is found by the schematic's net name
+            schematic = netlist.parse(_read(benches.ROOT / "circuits" / f"{cell}.spice"))[cell.lower()]
+            amplifiers = [instance for instance in schematic.instances if senses(instance)]
+            if len(amplifiers) != 1:
+                raise ValueError(f"{len(amplifiers)} common-mode amplifiers on {pair} in {cell}, one needed")
+            load = amplifiers[0].nodes[CMC_PORT]
+            texts[source] = netlist.replace_channel_terminals(texts[source], cell, load, driver)
         loops[name] = {
             "driver": f"{path}.{driver}",
             "load": netlist.hierarchical(path, cells[cell], load, section_nodes),
@@ -158,7 +167,7 @@ def cut_circuit(texts):
 def harness(header, netlist_path, vdd):
     """The trimmed-bench harness with the netlist and levels inlined and cut."""
     lines = benches.harness(header, netlist_path, vdd).splitlines()
-    paths = [str(netlist_path)] + [str(benches.ROOT / level) for level in benches.LEVELS]
+    paths = [str(netlist_path)] + [str(level) for level in benches.levels(netlist_path)]
     texts, injection, loops = cut_circuit({path: _read(path) for path in paths})
     body = []
     inlined = set()

@@ -145,3 +145,36 @@ def replace_node(text, parent, select, index, new_net):
     instance.nodes[index] = new_net
     lines[number] = instance.line()
     return "\n".join(lines) + "\n", old
+
+
+def replace_channel_terminals(text, parent, net, new_net):
+    """Text with every MOS drain or source on `net` inside `parent` moved to `new_net`.
+
+    A drawn cell comes back flat from extraction, so an amplifier output is cut at the
+    transistors that drive it; gates on the net stay on the old side.
+    """
+    lines = text.splitlines()
+    inside = False
+    moved = 0
+    for number, raw in enumerate(lines):
+        fields = raw.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == parent.lower()
+        elif fields and fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields and fields[0].lower().startswith("x"):
+            instance = parse_instance(_COMMENT.sub("", " " + raw).strip())
+            if "fet" not in instance.cell.lower() or len(instance.nodes) != 4:
+                continue
+            hits = [index for index in (0, 2) if instance.nodes[index].lower() == net.lower()]
+            if not hits:
+                continue
+            if number + 1 < len(lines) and lines[number + 1].lstrip().startswith("+"):
+                raise ValueError(f"cannot cut a continued line: {raw}")
+            for index in hits:
+                instance.nodes[index] = new_net
+            lines[number] = instance.line()
+            moved += 1
+    if moved == 0:
+        raise ValueError(f"no transistor of {parent} drives {net}")
+    return "\n".join(lines) + "\n"

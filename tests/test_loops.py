@@ -168,3 +168,26 @@ def test_replica_gate_off_vcm_fails():
 def test_missing_replica_fails():
     with pytest.raises(ValueError, match="0 matching"):
         loops.cut_circuit(texts(BIAS.replace("xpr ", "xpq ")))
+
+
+FLAT = """.subckt section INP INN OUTP OUTN VSS VDD
+X0 cmcx gate VDD VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5
+X1 VSS vbn cmcx VSS sky130_fd_pr__nfet_01v8 w=16 l=2
+X2 OUTP cmcx VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2
+C0 cmcx VSS 1.5f
+.ends section
+"""
+
+
+def test_flat_cut_moves_drivers_and_keeps_gates():
+    text = netlist.replace_channel_terminals(FLAT, "section", "CMCX", "cut")
+    devices = {instance.name: instance.nodes for instance in netlist.parse(text)["section"].instances}
+    assert devices["X0"][0] == "cut"
+    assert devices["X1"][2] == "cut"
+    assert devices["X2"][1] == "cmcx"
+    assert "C0 cmcx VSS 1.5f" in text
+
+
+def test_flat_cut_without_a_driver_fails():
+    with pytest.raises(ValueError, match="drives"):
+        netlist.replace_channel_terminals(FLAT, "section", "outn", "cut")
