@@ -1,9 +1,10 @@
-espgmc_bias start-up from power-down
+espgmc_bias start-up from a supply ramp and from power-down
 
-.param ten=400n
-vdd vdd 0 {vdd}
+* the supply ramps in 10 us with en following it, en then falls at 11 us and rises again at 12 us
+.param toff=11u ten=12u
+vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
-ven en 0 pwl(0 0 {ten} 0 {ten+0.1n} {vdd})
+ven en 0 pwl(0 0 10u {vdd} {toff} {vdd} {toff+0.1n} 0 {ten} 0 {ten+0.1n} {vdd})
 
 xbias en vbn vbc vbp vcm vbb pd vdd vss espgmc_bias
 
@@ -21,13 +22,13 @@ xlcm vss vcm vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.
 
 .control
 set num_threads=1
-save v(en) v(vbn) v(vbc) v(vbp) v(vcm) v(vbb) v(pd) v(xbias.rs) v(xbias.tail) v(xbias.bst) i(vdd)
-tran 0.1n 1900n 0 0.1n
-let t_en = 400e-9
+save v(vdd) v(en) v(vbn) v(vbc) v(vbp) v(vcm) v(vbb) v(xbias.rs) v(xbias.tail) v(xbias.bst) i(vdd)
+tran 0.1n 13u 0 0.5n
+let t_en = 12e-6
 let n = length(time) - 1
 
-* reference as the voltage across the multiplier resistor, then the lines
-wrdata startup.txt v(xbias.rs) v(en) v(vbn) v(vbc) v(vbp) v(vcm) v(vbb)
+* reference as the voltage across the multiplier resistor, then the lines and the supply
+wrdata startup.txt v(xbias.rs) v(en) v(vbn) v(vbc) v(vbp) v(vcm) v(vbb) v(vdd)
 let after = time gt t_en
 
 * wake boost pulse

@@ -7,35 +7,58 @@ xonn on PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xonp on PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, low leakage in power-down
 
 * beta multiplier
-xm1 nm nm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion at 20 uA
-xm2a pm nm rs VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four copies of xm1
-xm2b pm nm rs VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four copies of xm1
-xm2c pm nm rs VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four copies of xm1
-xm2d pm nm rs VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four copies of xm1
-xrs rs VSS VSS sky130_fd_pr__res_high_po w=1 l=26 $ sets if = 20 uA at tt
-xm3 nm pm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, light line
-xm4 pm pm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, light line
+* The core is a scaled copy of the pair finger (l = 0.5 um, 20 uA per 15 um) with its drains held near
+* the pair's 0.3 V by cascodes, so gm R of the core and of every pair follow the same device.
+xm1 d1 nm VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 4 pf
+xm2 d2 nm rs VSS sky130_fd_pr__nfet_01v8 w=720 l=0.5 ad=208.8 as=208.8 pd=1440.58 ps=1440.58 $ k = 12, from a simulated gm r
+xc1 nm vc d1 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xc2 pm vc d2 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xrs1 rs rs1 VSS sky130_fd_pr__res_high_po w=2 l=8.5 $ 12 units of the degeneration resistor, 3 in series, 4 strings
+xrs2 rs1 rs2 VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs3 rs2 VSS VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs4 rs rs4 VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs5 rs4 rs5 VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs6 rs5 VSS VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs7 rs rs7 VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs8 rs7 rs8 VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs9 rs8 VSS VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs10 rs rs10 VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs11 rs10 rs11 VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs12 rs11 VSS VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xr3 VDD s3 VDD sky130_fd_pr__res_high_po w=4 l=28 $ 4 lf, degenerated for matching
+xm3 nm pm s3 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xr4 VDD s4 VDD sky130_fd_pr__res_high_po w=4 l=28
+xm4 pm pm s4 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* cascode bias
+xrv VDD sv VDD sky130_fd_pr__res_high_po w=1 l=28
+xmv vc pm sv VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 lf
+xdv vc vc VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ puts the core drains near 0.3 V
 
 * start-up
 * The enable edge couples kick high, xsu then pulls pm and nm together until nm turns xss on.
 * Nothing holds kick up afterwards, so the branch draws no current once the multiplier runs.
-xcs kick on sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 70 fF, kick reaches 0.8 vdd
-xsu pm kick nm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick strength
+xcs kick on sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, kick reaches 0.8 vdd
+xsu pm kick nm VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kick strength
 xsr kick PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xss kick nm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lets the loop latch first
+xsv pm kick vc VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the cascode gates with the core
+xss kick nm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends the kick once nm passes threshold
 
-* mirror lines
-xfn ng pm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times xm4
+* distribution lines
+xrfn VDD sfn VDD sky130_fd_pr__res_high_po w=3 l=28
+xfn ng pm sfn VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 3 lf
 xng ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 60 uA, wide enough to avoid narrow-width shift
-xfp pg nm VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times xm1
-xpg pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 uA
+xfp pg ng VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xpg pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 uA, boost and replica sources
 
 * vbn
-xsn VBN pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20.93 l=0.5 ad=6.0697 as=6.0697 pd=42.44 ps=42.44 $ 12 if, trimmed for drain voltage
+xrsn VDD ssn VDD sky130_fd_pr__res_high_po w=12 l=28
+xsn VBN pm ssn VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 12 lf
 xdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 12 tf
 
 * vbb
-xsb VBB pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.38 l=0.5 ad=0.9802 as=0.9802 pd=7.34 ps=7.34 $ 2 if, trimmed for drain voltage
+xrsb VDD ssb VDD sky130_fd_pr__res_high_po w=2 l=28
+xsb VBB pm ssb VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 lf
 xdb VBB VBB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 tf
 
 * vbp

@@ -27,22 +27,50 @@ def wake(folder):
     }
 
 
+def falling_edges(time, level, threshold):
+    above = level > threshold
+    index = np.flatnonzero(above[:-1] & ~above[1:]) + 1
+    return time[index]
+
+
 # voltage across the multiplier resistor at tt, schematic
-REFERENCE_TYPICAL_V = 0.178
+REFERENCE_TYPICAL_V = 0.0955
 
 
 LINES = ["vbn", "vbc", "vbp", "vcm", "vbb"]
 
 
 def startup(folder):
-    table = measure.read_table(folder / "startup.txt", 2 * (2 + len(LINES)))
+    """The supply ramp case, then the enable edge after a power-down."""
+    table = measure.read_table(folder / "startup.txt", 2 * (3 + len(LINES)))
     time, reference, enable = table[:, 0], table[:, 1], table[:, 3]
-    edges = rising_edges(time, enable, float(np.max(enable)) / 2)
+    supply = table[:, 5 + 2 * len(LINES)]
+    final_supply = supply[-1]
+    if final_supply <= 0:
+        raise ValueError("startup.txt ends with no supply")
+    half = final_supply / 2
+    offs = falling_edges(time, enable, half)
+    if len(offs) != 1:
+        raise ValueError(f"startup.txt holds {len(offs)} falling enables, expected one")
+    ramp_end = int(np.searchsorted(time, offs[0]))
+    edges = rising_edges(time[ramp_end:], enable[ramp_end:], half)
     if len(edges) != 1:
-        raise ValueError(f"startup.txt holds {len(edges)} rising enables, expected one")
-    figures = {"startup_ns": measure.startup_ns(time, reference, edges[0], REFERENCE_TYPICAL_V)}
+        raise ValueError(f"startup.txt holds {len(edges)} rising enables after power-down, expected one")
+
+    # the ramp case counts from the moment the supply reaches 90% of its final value
+    ramped = np.flatnonzero(supply[:ramp_end] >= 0.9 * final_supply)
+    if ramped.size == 0:
+        raise ValueError("the supply never reaches 90% of its final value before power-down")
+    ramp_start = float(time[ramped[0]])
+    figures = [("startup_ns", measure.startup_ns(
+        time[:ramp_end], reference[:ramp_end], ramp_start, REFERENCE_TYPICAL_V))]
+
+    after = slice(ramp_end, None)
+    figures.append(("startup_ns", measure.startup_ns(
+        time[after], reference[after], edges[0], REFERENCE_TYPICAL_V)))
     for index, line in enumerate(LINES):
-        figures[f"{line}_settle_ns"] = measure.settling_ns(time, table[:, 5 + 2 * index], edges[0])
+        figures.append((f"{line}_settle_ns", measure.settling_ns(
+            time[after], table[after, 5 + 2 * index], edges[0])))
     return figures
 
 
@@ -59,7 +87,8 @@ def main(argv=None):
     except (OSError, ValueError) as failure:
         print(f"{argv[0]} failed: {failure}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    pairs = figures.items() if isinstance(figures, dict) else figures
+    for name, value in pairs:
         print(f"{name} = {value:.6g}")
     return 0
 
