@@ -70,7 +70,9 @@ xdp VBP VBP sp VDD sky130_fd_pr__pfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.
 * The sources run near weak inversion because vbc leaves them about 0.25 V at ss_cold.
 xkc pc ng VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2 if
 xpc pc pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low overdrive
-xsc VBC pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ 4 if, trimmed for drain voltage
+* Standard-threshold switches cut the lvt sources that leak into their diodes in power-down.
+xesc esc PD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsc VBC pc esc VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ 4 if, trimmed for drain voltage
 xdc VBC VBC xc VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 4 cf
 xlc xc xc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ puts cf source near 0.58 V
 
@@ -112,7 +114,8 @@ xbsp bst bstb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.
 xgnn pnb bst pg VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgnp pnb bstb pg VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhn pnb bst VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after xwn opens
-xsnb bn pnb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=83.72 l=0.5 ad=24.2788 as=24.2788 pd=168.02 ps=168.02 $ four times xsn
+xsnb enb pnb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=83.72 l=0.5 ad=24.2788 as=24.2788 pd=168.02 ps=168.02 $ four times the vbn reference
+xenb enb on bn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xdnb bn bn VSS VSS sky130_fd_pr__nfet_01v8 w=384 l=2 ad=111.36 as=111.36 pd=768.58 ps=768.58 $ four times xdn
 xwn bn bst VBN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 mA while slewing
 
@@ -120,7 +123,8 @@ xwn bn bst VBN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.5
 xgbn pbb bst pg VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgbp pbb bstb pg VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhb pbb bst VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after xwb opens
-xsbb bb pbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13.52 l=0.5 ad=3.9208 as=3.9208 pd=27.62 ps=27.62 $ four times xsb
+xsbb ebb pbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13.52 l=0.5 ad=3.9208 as=3.9208 pd=27.62 ps=27.62 $ four times the vbb reference
+xebb ebb on bb VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdbb bb bb VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ four times xdb
 xwb bb bst VBB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -138,7 +142,8 @@ xwpp bp bstb VBP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40
 xgcn pcb bst pc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgcp pcb bstb pc VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhc pcb bst VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after the switch opens
-xscb bc pcb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=0.5 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ four times xsc
+xecb ecb PD VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xscb bc pcb ecb VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=0.5 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ four times xsc
 xdcb bc bc xcb VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ four times xdc
 xlcb xcb xcb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ four times xlc
 xwcn bc bst VBC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ passes vbc below 1 V
