@@ -7,35 +7,58 @@ xonn on PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xonp on PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, low leakage in power-down
 
 * beta multiplier
-xm1 nm nm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion at 20 uA
-xm2a pm nm rs VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four copies of xm1
-xm2b pm nm rs VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four copies of xm1
-xm2c pm nm rs VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four copies of xm1
-xm2d pm nm rs VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four copies of xm1
-xrs rs VSS VSS sky130_fd_pr__res_high_po w=1 l=26 $ sets if = 20 uA at tt
-xm3 nm pm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, light line
-xm4 pm pm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, light line
+* The core is a scaled copy of the pair finger (l = 0.5 um, 20 uA per 15 um) with its drains held near
+* the pair's 0.3 V by cascodes, so gm R of the core and of every pair follow the same device.
+xm1 d1 nm VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 4 pf
+xm2 d2 nm rs VSS sky130_fd_pr__nfet_01v8 w=720 l=0.5 ad=208.8 as=208.8 pd=1440.58 ps=1440.58 $ k = 12, from a simulated gm r
+xc1 nm vc d1 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xc2 pm vc d2 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xrs1 rs rs1 VSS sky130_fd_pr__res_high_po w=2 l=8.5 $ 12 units of the degeneration resistor, 3 in series, 4 strings
+xrs2 rs1 rs2 VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs3 rs2 VSS VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs4 rs rs4 VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs5 rs4 rs5 VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs6 rs5 VSS VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs7 rs rs7 VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs8 rs7 rs8 VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs9 rs8 VSS VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs10 rs rs10 VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs11 rs10 rs11 VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs12 rs11 VSS VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xr3 VDD s3 VDD sky130_fd_pr__res_high_po w=4 l=28 $ 4 lf, degenerated for matching
+xm3 nm pm s3 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xr4 VDD s4 VDD sky130_fd_pr__res_high_po w=4 l=28
+xm4 pm pm s4 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* cascode bias
+xrv VDD sv VDD sky130_fd_pr__res_high_po w=1 l=28
+xmv vc pm sv VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 lf
+xdv vc vc VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ puts the core drains near 0.3 V
 
 * start-up
 * The enable edge couples kick high, xsu then pulls pm and nm together until nm turns xss on.
 * Nothing holds kick up afterwards, so the branch draws no current once the multiplier runs.
-xcs kick on sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 70 fF, kick reaches 0.8 vdd
-xsu pm kick nm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick strength
+xcs kick on sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, kick reaches 0.8 vdd
+xsu pm kick nm VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kick strength
 xsr kick PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xss kick nm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lets the loop latch first
+xsv pm kick vc VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the cascode gates with the core
+xss kick nm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends the kick once nm passes threshold
 
-* mirror lines
-xfn ng pm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times xm4
+* distribution lines
+xrfn VDD sfn VDD sky130_fd_pr__res_high_po w=3 l=28
+xfn ng pm sfn VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 3 lf
 xng ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 60 uA, wide enough to avoid narrow-width shift
-xfp pg nm VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times xm1
-xpg pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 uA
+xfp pg ng VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xpg pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 uA, boost and replica sources
 
 * vbn
-xsn VBN pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20.93 l=0.5 ad=6.0697 as=6.0697 pd=42.44 ps=42.44 $ 12 if, trimmed for drain voltage
+xrsn VDD ssn VDD sky130_fd_pr__res_high_po w=12 l=28
+xsn VBN pm ssn VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 12 lf
 xdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 12 tf
 
 * vbb
-xsb VBB pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.38 l=0.5 ad=0.9802 as=0.9802 pd=7.34 ps=7.34 $ 2 if, trimmed for drain voltage
+xrsb VDD ssb VDD sky130_fd_pr__res_high_po w=2 l=28
+xsb VBB pm ssb VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 lf
 xdb VBB VBB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 tf
 
 * vbp
@@ -47,7 +70,9 @@ xdp VBP VBP sp VDD sky130_fd_pr__pfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.
 * The sources run near weak inversion because vbc leaves them about 0.25 V at ss_cold.
 xkc pc ng VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2 if
 xpc pc pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low overdrive
-xsc VBC pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ 4 if, trimmed for drain voltage
+* Standard-threshold switches cut the lvt sources that leak into their diodes in power-down.
+xesc esc PD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsc VBC pc esc VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ 4 if, trimmed for drain voltage
 xdc VBC VBC xc VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 4 cf
 xlc xc xc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ puts cf source near 0.58 V
 
@@ -89,7 +114,8 @@ xbsp bst bstb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.
 xgnn pnb bst pg VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgnp pnb bstb pg VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhn pnb bst VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after xwn opens
-xsnb bn pnb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=83.72 l=0.5 ad=24.2788 as=24.2788 pd=168.02 ps=168.02 $ four times xsn
+xsnb enb pnb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=83.72 l=0.5 ad=24.2788 as=24.2788 pd=168.02 ps=168.02 $ four times the vbn reference
+xenb enb on bn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xdnb bn bn VSS VSS sky130_fd_pr__nfet_01v8 w=384 l=2 ad=111.36 as=111.36 pd=768.58 ps=768.58 $ four times xdn
 xwn bn bst VBN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 mA while slewing
 
@@ -97,7 +123,8 @@ xwn bn bst VBN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.5
 xgbn pbb bst pg VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgbp pbb bstb pg VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhb pbb bst VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after xwb opens
-xsbb bb pbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13.52 l=0.5 ad=3.9208 as=3.9208 pd=27.62 ps=27.62 $ four times xsb
+xsbb ebb pbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13.52 l=0.5 ad=3.9208 as=3.9208 pd=27.62 ps=27.62 $ four times the vbb reference
+xebb ebb on bb VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdbb bb bb VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ four times xdb
 xwb bb bst VBB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -115,7 +142,8 @@ xwpp bp bstb VBP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40
 xgcn pcb bst pc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgcp pcb bstb pc VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhc pcb bst VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after the switch opens
-xscb bc pcb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=0.5 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ four times xsc
+xecb ecb PD VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xscb bc pcb ecb VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=0.5 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ four times xsc
 xdcb bc bc xcb VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ four times xdc
 xlcb xcb xcb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ four times xlc
 xwcn bc bst VBC VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ passes vbc below 1 V
