@@ -9,7 +9,13 @@ TYPICAL_BENCHES := response dc wake noise
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT := build/layout/espgmc_biquad1.gds
 
-.PHONY: all typical test pytest signoff venv plots layout layout-png clean
+comma := ,
+space := $(subst ,, )
+CROSSINGS := crossings/espgmc_crossings.toml
+CROSSING_BENCHES := gm startup cmfb trim dc
+CROSSING_CORNERS := ss_hot_low ff_cold_low ff_hot_low ss_rc_low ff_rc_high
+
+.PHONY: all typical test pytest signoff venv plots layout layout-png crossings clean
 
 all: typical
 
@@ -45,6 +51,12 @@ $(LAYOUT): layout/espgmc_biquad1.py layout/devices.py $(wildcard circuits/*.spic
 
 layout-png: $(LAYOUT)
 	$(KLAYOUT_PYTHON) layout/picture.py $(LAYOUT) doc/plots/layout_biquad1.png
+
+# each block's shortest bench once at the crossings of the ranges, outside CI
+crossings: $(PYTHON) $(LAYOUT)
+	@mkdir -p build/crossings
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) \
+		-j $(JOBS) --out build/crossings/run | tee build/crossings/figures.txt
 
 plots: $(PYTHON)
 	$(PYTHON) -m espgmc.plots doc/plots
