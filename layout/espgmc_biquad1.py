@@ -341,7 +341,7 @@ class TrimBuilder(CellBuilder):
     twice. Each group reaches its switch track by a met4 drop in a gap between unit
     columns; a full row's bottom plate is one met3 sheet, so the drop lands anywhere
     in it. Top plates join on met5, one strap a row, to the met4 spine of P or N.
-    The mixed rows end in a dummy unit whose plates are shorted.
+    The mixed rows end in a dummy unit whose plates are tied to VSS.
     """
 
     COLUMNS = 8
@@ -454,7 +454,7 @@ class TrimBuilder(CellBuilder):
         return self
 
     def short_dummy(self, ux, row_y, at_right):
-        """Top plate out to the array edge on met4, down to a met3 tab of its own sheet."""
+        """Top plate out to the array edge on met4, to a met3 tab of its own sheet and down to VSS."""
         c = self.canvas
         cw, cl = self.unit.size
         if at_right:
@@ -467,6 +467,11 @@ class TrimBuilder(CellBuilder):
         c.box("met3", tab[0], row_y + cl // 2 - 300, tab[1], row_y + cl // 2 + 300)
         via_x = tab[1] - 700 if at_right else tab[0] + 100
         c.via3(via_x, row_y + cl // 2 - 300, via_x + 600, row_y + cl // 2 + 300)
+        # a floating dummy leaves a node with no DC path, so its plates go to VSS
+        vss = self.tracks[(0, self.schematic["ports"][-1])]
+        c.box("met4", via_x, vss - 300, via_x + 600, row_y + cl // 2 + 300)
+        c.via3(via_x, vss - 250, via_x + 600, vss + 250)
+        self.landings.append((0, self.schematic["ports"][-1], via_x + 300))
 
 
 # rows of each leaf cell; a part is (instance, index, parts it is split into)
