@@ -32,16 +32,16 @@ xpg pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58
 
 * vbn
 xsn VBN pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20.93 l=0.5 ad=6.0697 as=6.0697 pd=42.44 ps=42.44 $ 12 if, trimmed for drain voltage
-xdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 12 tf
+xdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=3 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ 12 tf
 
 * vbb
 xsb VBB pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.38 l=0.5 ad=0.9802 as=0.9802 pd=7.34 ps=7.34 $ 2 if, trimmed for drain voltage
-xdb VBB VBB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 tf
+xdb VBB VBB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 2 tf
 
 * vbp
 xkp VBP ng VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 11 if, trimmed for drain voltage
 xrp VDD sp VDD sky130_fd_pr__res_high_po w=11 l=28 $ 11 lf resistors
-xdp VBP VBP sp VDD sky130_fd_pr__pfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.58 ps=220.58 $ 11 lf
+xdp VBP VBP sp VDD sky130_fd_pr__pfet_01v8_lvt w=165 l=3 ad=47.85 as=47.85 pd=330.58 ps=330.58 $ 11 lf
 
 * vbc
 * The sources run near weak inversion because vbc leaves them about 0.25 V at ss_cold.
@@ -90,7 +90,7 @@ xgnn pnb bst pg VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xgnp pnb bstb pg VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhn pnb bst VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after xwn opens
 xsnb bn pnb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=83.72 l=0.5 ad=24.2788 as=24.2788 pd=168.02 ps=168.02 $ four times xsn
-xdnb bn bn VSS VSS sky130_fd_pr__nfet_01v8 w=384 l=2 ad=111.36 as=111.36 pd=768.58 ps=768.58 $ four times xdn
+xdnb bn bn VSS VSS sky130_fd_pr__nfet_01v8 w=576 l=3 ad=167.04 as=167.04 pd=1152.58 ps=1152.58 $ four times xdn
 xwn bn bst VBN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 mA while slewing
 
 * vbb boost
@@ -98,7 +98,7 @@ xgbn pbb bst pg VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.121
 xgbp pbb bstb pg VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhb pbb bst VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after xwb opens
 xsbb bb pbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13.52 l=0.5 ad=3.9208 as=3.9208 pd=27.62 ps=27.62 $ four times xsb
-xdbb bb bb VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ four times xdb
+xdbb bb bb VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ four times xdb
 xwb bb bst VBB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbp boost
@@ -107,7 +107,7 @@ xgpp nmb bstb ng VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 xhp nmb bstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after the switch opens
 xkpb bp nmb VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=0.5 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ four times xkp
 xrpb VDD spb VDD sky130_fd_pr__res_high_po w=44 l=28 $ four times xrp
-xdpb bp bp spb VDD sky130_fd_pr__pfet_01v8_lvt w=440 l=2 ad=127.6 as=127.6 pd=880.58 ps=880.58 $ four times xdp
+xdpb bp bp spb VDD sky130_fd_pr__pfet_01v8_lvt w=660 l=3 ad=191.4 as=191.4 pd=1320.58 ps=1320.58 $ four times xdp
 xwpn bp bst VBP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ vbp runs from vdd to 0.5 V
 xwpp bp bstb VBP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ vbp runs from vdd to 0.5 V
 

@@ -6,8 +6,8 @@ xinn drp INN sn VSS sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58
 xrdeg sp sn VSS sky130_fd_pr__res_high_po w=2 l=10.2   ; 0.765 gm less the node losses, q1 = 1.307
 
 * split tails
-xtailp sp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; 6 tail fingers, 0.15 V overdrive
-xtailn sn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xtailp sp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58   ; 6 tail fingers, 0.15 V overdrive
+xtailn sn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
 * cascodes
 xcasp OUTP VBC drp VSS sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58   ; 6 cascode fingers, raise the node resistance
@@ -16,13 +16,13 @@ xcasn OUTN VBC drn VSS sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180
 * fixed loads
 xrfixp VDD fixp VSS sky130_fd_pr__res_high_po w=4 l=28   ; 4 finger resistors of 10 kohm, 0.2 V drop
 xrfixn VDD fixn VSS sky130_fd_pr__res_high_po w=4 l=28
-xfixp OUTP VBP fixp VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; 4 load fingers, lvt for headroom
-xfixn OUTN VBP fixn VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xfixp OUTP VBP fixp VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58   ; 4 load fingers, lvt for headroom
+xfixn OUTN VBP fixn VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * common-mode controlled loads
 xrcmp VDD cmp VSS sky130_fd_pr__res_high_po w=2 l=28   ; 2 finger resistors
 xrcmn VDD cmn VSS sky130_fd_pr__res_high_po w=2 l=28
-xcmp OUTP CMC cmp VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; 2 load fingers, about a quarter of the current
-xcmn OUTN CMC cmn VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcmp OUTP CMC cmp VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58   ; 2 load fingers, about a quarter of the current
+xcmn OUTN CMC cmn VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 .ends espgmc_gmq1

@@ -6,8 +6,8 @@ xinn drp INN sn VSS sky130_fd_pr__nfet_01v8 w=225 l=0.5 ad=65.25 as=65.25 pd=450
 xrdeg sp sn VSS sky130_fd_pr__res_high_po w=4 l=9.35   ; 1.848 gm, q2 = 0.541
 
 * split tails
-xtailp sp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58   ; 15 tail fingers, 0.15 V overdrive
-xtailn sn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xtailp sp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=3 ad=52.2 as=52.2 pd=360.58 ps=360.58   ; 15 tail fingers, 0.15 V overdrive
+xtailn sn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=3 ad=52.2 as=52.2 pd=360.58 ps=360.58
 
 * cascodes
 xcasp OUTP VBC drp VSS sky130_fd_pr__nfet_01v8 w=225 l=0.5 ad=65.25 as=65.25 pd=450.58 ps=450.58   ; 15 cascode fingers, raise the node resistance
@@ -16,13 +16,13 @@ xcasn OUTN VBC drn VSS sky130_fd_pr__nfet_01v8 w=225 l=0.5 ad=65.25 as=65.25 pd=
 * fixed loads
 xrfixp VDD fixp VSS sky130_fd_pr__res_high_po w=11 l=28   ; 11 finger resistors of 10 kohm, 0.2 V drop
 xrfixn VDD fixn VSS sky130_fd_pr__res_high_po w=11 l=28
-xfixp OUTP VBP fixp VDD sky130_fd_pr__pfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.58 ps=220.58   ; 11 load fingers, lvt for headroom
-xfixn OUTN VBP fixn VDD sky130_fd_pr__pfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.58 ps=220.58
+xfixp OUTP VBP fixp VDD sky130_fd_pr__pfet_01v8_lvt w=165 l=3 ad=47.85 as=47.85 pd=330.58 ps=330.58   ; 11 load fingers, lvt for headroom
+xfixn OUTN VBP fixn VDD sky130_fd_pr__pfet_01v8_lvt w=165 l=3 ad=47.85 as=47.85 pd=330.58 ps=330.58
 
 * common-mode controlled loads
 xrcmp VDD cmp VSS sky130_fd_pr__res_high_po w=4 l=28   ; 4 finger resistors
 xrcmn VDD cmn VSS sky130_fd_pr__res_high_po w=4 l=28
-xcmp OUTP CMC cmp VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; 4 load fingers, about a quarter of the current
-xcmn OUTN CMC cmn VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcmp OUTP CMC cmp VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58   ; 4 load fingers, about a quarter of the current
+xcmn OUTN CMC cmn VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 .ends espgmc_gmq2
