@@ -11,8 +11,8 @@ xcmx XP XN VCM CMCX VBN PD VDD VSS espgmc_cmfb
 xcmy OUTP OUTN VCM CMCY VBN PD VDD VSS espgmc_cmfb
 
 * trim banks
-xtrimx XP XN B0 B1 B2 B3 B4 VSS espgmc_trim
-xtrimy OUTP OUTN B0 B1 B2 B3 B4 VSS espgmc_trim
+xtrimx XP XN B0 B1 B2 B3 B4 botxp0 botxp1 botxp2 botxp3 botxp4 botxn0 botxn1 botxn2 botxn3 botxn4 VSS espgmc_trim
+xtrimy OUTP OUTN B0 B1 B2 B3 B4 botyp0 botyp1 botyp2 botyp3 botyp4 botyn0 botyn1 botyn2 botyn3 botyn4 VSS espgmc_trim
 
 * fixed capacitance, equal total on all four nodes
 xmosxp VSS XP VSS VSS sky130_fd_pr__nfet_01v8 w=71 l=2 ad=20.59 as=20.59 pd=142.58 ps=142.58   ; gate oxide, short l keeps the channel resistance low
@@ -23,11 +23,5 @@ xmimxp XP VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6   ; fixed mim, does not fol
 xmimxn XN VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 xmimyp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 xmimyn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
-cwxp XP VSS 20f   ; wire estimate
-cwxn XN VSS 20f   ; wire estimate
-cwyp OUTP VSS 20f   ; wire estimate
-cwyn OUTN VSS 20f   ; wire estimate
-cwcx CMCX VSS 10f   ; wire estimate
-cwcy CMCY VSS 10f   ; wire estimate
 
 .ends espgmc_biquad1
