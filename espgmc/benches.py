@@ -1,4 +1,4 @@
-"""Trimmed command benches of the whole filter: response, trim, noise, distortion.
+"""Trimmed command benches of the whole filter: response, trim, noise, distortion, section.
 
 Each run loads the filter once in one ngspice session, trims it at 27 C by
 the AC search below, then measures at the temperature that sign-off set.
@@ -171,11 +171,30 @@ def run_distortion(filt):
     }
 
 
+def run_section(filt):
+    code, _ = trim_search(filt)
+    temp = filt.spice.analysis("ac dec 100 1e5 1e9")
+    freq = filt.spice.vector("frequency").real
+    section = filt.spice.vector("v(xdut.y1p)") - filt.spice.vector("v(xdut.y1n)")
+    source = filt.spice.vector("v(inp)") - filt.spice.vector("v(inn)")
+    gain = np.abs(section / source)
+    save("section.txt", [freq, gain], "frequency_hz gain")
+    peak = measure.peaking_db(freq, gain)
+    return {
+        "trim_code": code,
+        "measure_temp_c": temp,
+        "peaking_db": peak,
+        "q": measure.peaking_q(peak),
+        "dc_gain_db": 20 * np.log10(gain[0]),
+    }
+
+
 BENCHES = {
     "response": run_response,
     "trim": run_trim,
     "noise": run_noise,
     "distortion": run_distortion,
+    "section": run_section,
 }
 
 

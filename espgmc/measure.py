@@ -150,6 +150,27 @@ def stopband_db(freq, gain, f=200e6):
     return _db_at(freq, db, REFERENCE_HZ) - _db_at(freq, db, f)
 
 
+
+def peaking_db(freq, gain):
+    """Largest gain above the 1 MHz gain in dB; the peak must lie inside the sweep."""
+    freq, db = _sweep(freq, gain)
+    reference = _db_at(freq, db, REFERENCE_HZ)
+    peak = int(np.argmax(db))
+    if peak == freq.size - 1:
+        raise ValueError(f"gain still rises at the end of the sweep ({freq[-1]:.6g} Hz)")
+    return max(float(db[peak]) - reference, 0.0)
+
+
+def peaking_q(peak_db):
+    """Q of a second-order low-pass whose peak is peak_db above its DC gain."""
+    if not math.isfinite(peak_db) or peak_db < 0:
+        raise ValueError(f"peaking of {peak_db} dB has no second-order Q")
+    if peak_db == 0:
+        return 1.0 / math.sqrt(2.0)
+    inverse = 10.0 ** (-peak_db / 20.0)
+    return 1.0 / math.sqrt(2.0 * (1.0 - math.sqrt(1.0 - inverse ** 2)))
+
+
 # trim
 
 def _codes(fc_by_code, minimum):
