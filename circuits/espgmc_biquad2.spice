@@ -15,10 +15,10 @@ xtrimx XP XN B0 B1 B2 B3 B4 botxp0 botxp1 botxp2 botxp3 botxp4 botxn0 botxn1 bot
 xtrimy OUTP OUTN B0 B1 B2 B3 B4 botyp0 botyp1 botyp2 botyp3 botyp4 botyn0 botyn1 botyn2 botyn3 botyn4 VSS espgmc_trim
 
 * fixed capacitance, equal total on all four nodes
-xmosxp VSS XP VSS VSS sky130_fd_pr__nfet_01v8 w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58   ; gate oxide, short l keeps the channel resistance low
-xmosxn VSS XN VSS VSS sky130_fd_pr__nfet_01v8 w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
-xmosyp VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=98 l=2 ad=28.42 as=28.42 pd=196.58 ps=196.58   ; y carries fewer device terminals
-xmosyn VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=98 l=2 ad=28.42 as=28.42 pd=196.58 ps=196.58
+xmosxp VSS XP VSS VSS sky130_fd_pr__nfet_01v8 w=56.7 l=2 ad=16.443 as=16.443 pd=113.98 ps=113.98   ; gate oxide, short l keeps the channel resistance low
+xmosxn VSS XN VSS VSS sky130_fd_pr__nfet_01v8 w=56.7 l=2 ad=16.443 as=16.443 pd=113.98 ps=113.98
+xmosyp VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=100.7 l=2 ad=29.203 as=29.203 pd=201.98 ps=201.98   ; y carries fewer device terminals
+xmosyn VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=100.7 l=2 ad=29.203 as=29.203 pd=201.98 ps=201.98
 xmimxp XP VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6   ; fixed mim, does not follow the mos corners
 xmimxn XN VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 xmimyp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
