@@ -1,5 +1,4 @@
 espgmc dc gain, code 16
-.include circuits/espgmc_biquad1.spice
 .include circuits/espgmc_biquad2.spice
 .include circuits/espgmc.spice
 

@@ -1,5 +1,4 @@
 espgmc output offset, codes 0 and 31
-.include circuits/espgmc_biquad1.spice
 .include circuits/espgmc_biquad2.spice
 .include circuits/espgmc.spice
 

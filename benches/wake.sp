@@ -1,5 +1,4 @@
 espgmc wake-up, code 31, 200 mV held
-.include circuits/espgmc_biquad1.spice
 .include circuits/espgmc_biquad2.spice
 .include circuits/espgmc.spice
 

@@ -13,18 +13,18 @@ xm1 d1 nm VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 p
 xm2 d2 nm rs VSS sky130_fd_pr__nfet_01v8 w=720 l=0.5 ad=208.8 as=208.8 pd=1440.58 ps=1440.58 $ k = 12, from a simulated gm r
 xc1 nm vc d1 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xc2 pm vc d2 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xrs1 rs rs1 VSS sky130_fd_pr__res_high_po w=2 l=8.5 $ 12 units of the degeneration resistor, 3 in series, 4 strings
-xrs2 rs1 rs2 VSS sky130_fd_pr__res_high_po w=2 l=8.5
-xrs3 rs2 VSS VSS sky130_fd_pr__res_high_po w=2 l=8.5
-xrs4 rs rs4 VSS sky130_fd_pr__res_high_po w=2 l=8.5
-xrs5 rs4 rs5 VSS sky130_fd_pr__res_high_po w=2 l=8.5
-xrs6 rs5 VSS VSS sky130_fd_pr__res_high_po w=2 l=8.5
-xrs7 rs rs7 VSS sky130_fd_pr__res_high_po w=2 l=8.5
-xrs8 rs7 rs8 VSS sky130_fd_pr__res_high_po w=2 l=8.5
-xrs9 rs8 VSS VSS sky130_fd_pr__res_high_po w=2 l=8.5
-xrs10 rs rs10 VSS sky130_fd_pr__res_high_po w=2 l=8.5
-xrs11 rs10 rs11 VSS sky130_fd_pr__res_high_po w=2 l=8.5
-xrs12 rs11 VSS VSS sky130_fd_pr__res_high_po w=2 l=8.5
+xrs1 rs rs1 VSS sky130_fd_pr__res_high_po w=4 l=18.2 $ 12 units of the degeneration resistor, 3 in series, 4 strings
+xrs2 rs1 rs2 VSS sky130_fd_pr__res_high_po w=4 l=18.2
+xrs3 rs2 VSS VSS sky130_fd_pr__res_high_po w=4 l=18.2
+xrs4 rs rs4 VSS sky130_fd_pr__res_high_po w=4 l=18.2
+xrs5 rs4 rs5 VSS sky130_fd_pr__res_high_po w=4 l=18.2
+xrs6 rs5 VSS VSS sky130_fd_pr__res_high_po w=4 l=18.2
+xrs7 rs rs7 VSS sky130_fd_pr__res_high_po w=4 l=18.2
+xrs8 rs7 rs8 VSS sky130_fd_pr__res_high_po w=4 l=18.2
+xrs9 rs8 VSS VSS sky130_fd_pr__res_high_po w=4 l=18.2
+xrs10 rs rs10 VSS sky130_fd_pr__res_high_po w=4 l=18.2
+xrs11 rs10 rs11 VSS sky130_fd_pr__res_high_po w=4 l=18.2
+xrs12 rs11 VSS VSS sky130_fd_pr__res_high_po w=4 l=18.2
 xr3 VDD s3 VDD sky130_fd_pr__res_high_po w=4 l=28 $ 4 lf, degenerated for matching
 xm3 nm pm s3 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xr4 VDD s4 VDD sky130_fd_pr__res_high_po w=4 l=28
@@ -82,7 +82,7 @@ xrt VBN tref VSS sky130_fd_pr__res_high_po w=0.5 l=105.6 $ divider, 6 uA
 xrb tref VSS VSS sky130_fd_pr__res_high_po w=0.5 l=59.2 $ divider ratio 0.36
 xcr VDD VBC xr VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ cf
 xpr xr VCM tail VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ pf
-xtr tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tf
+xtr tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tf
 xst ft pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA
 xft VSS tail ft VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift for the nmos pair
 xsf fr pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA

@@ -15,8 +15,8 @@ xrrefp fp tail VSS sky130_fd_pr__res_high_po w=1 l=30   ; a sixth of the tail at
 xrrefn fn tail VSS sky130_fd_pr__res_high_po w=1 l=30
 
 * tail
-xtaila tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; two tail fingers
-xtailb tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtaila tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; two tail fingers
+xtailb tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * level shift
 * The gate pole sets the phase margin of the X loops. Twice the tail current into half the
@@ -26,7 +26,7 @@ xrgate VDD gate VSS sky130_fd_pr__res_high_po w=0.35 l=33   ; zero node offset a
 * cmc driver
 * The follower keeps the cmc line pole near 60 MHz on the heaviest node (about 15 load gates).
 xfollow VDD gate CMC VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; low impedance on the cmc line
-xsink CMC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; two tail fingers, pull cmc down from its clamp
+xsink CMC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; two tail fingers, pull cmc down from its clamp
 
 * power-down clamps
 xinvp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; logic only, no current path
