@@ -15,10 +15,10 @@ xtrimx XP XN B0 B1 B2 B3 B4 botxp0 botxp1 botxp2 botxp3 botxp4 botxn0 botxn1 bot
 xtrimy OUTP OUTN B0 B1 B2 B3 B4 botyp0 botyp1 botyp2 botyp3 botyp4 botyn0 botyn1 botyn2 botyn3 botyn4 VSS espgmc_trim
 
 * fixed capacitance, equal total on all four nodes
-xmosxp VSS XP VSS VSS sky130_fd_pr__nfet_01v8 w=73.7 l=2 ad=21.373 as=21.373 pd=147.98 ps=147.98   ; gate oxide, short l keeps the channel resistance low
-xmosxn VSS XN VSS VSS sky130_fd_pr__nfet_01v8 w=73.7 l=2 ad=21.373 as=21.373 pd=147.98 ps=147.98
-xmosyp VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=85.7 l=2 ad=24.853 as=24.853 pd=171.98 ps=171.98   ; y carries fewer device terminals
-xmosyn VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=85.7 l=2 ad=24.853 as=24.853 pd=171.98 ps=171.98
+xmosxp VSS XP VSS VSS sky130_fd_pr__nfet_01v8 w=47.3 l=2 ad=13.717 as=13.717 pd=95.18 ps=95.18   ; gate oxide, short l keeps the channel resistance low
+xmosxn VSS XN VSS VSS sky130_fd_pr__nfet_01v8 w=47.3 l=2 ad=13.717 as=13.717 pd=95.18 ps=95.18
+xmosyp VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=70.3 l=2 ad=20.387 as=20.387 pd=141.18 ps=141.18   ; y carries fewer device terminals
+xmosyn VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=70.3 l=2 ad=20.387 as=20.387 pd=141.18 ps=141.18
 xmimxp XP VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6   ; fixed mim, does not follow the mos corners
 xmimxn XN VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 xmimyp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
