@@ -22,7 +22,7 @@ xfixn OUTN VBP fixn VDD sky130_fd_pr__pfet_01v8_lvt w=165 l=3 ad=47.85 as=47.85 
 * common-mode controlled loads
 xrcmp VDD cmp VSS sky130_fd_pr__res_high_po w=4 l=28   ; 4 finger resistors
 xrcmn VDD cmn VSS sky130_fd_pr__res_high_po w=4 l=28
-xcmp OUTP CMC cmp VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58   ; 4 load fingers, about a quarter of the current
-xcmn OUTN CMC cmn VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xcmp OUTP CMC cmp VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; 4 load fingers, about a quarter of the current
+xcmn OUTN CMC cmn VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 .ends espgmc_gmq2

@@ -75,6 +75,92 @@ Parameters in control statements
    the offset deck now follow a parameter changed by ``alterparam`` and ``reset``, and the deck prints the
    level of bit 4 to show it. The power uses the supply node voltage.
 
+Second release
+--------------
+
+Figures in this part are from the schematic, each in the development run of its block at the corner
+named, unless a sign-off bench is named.
+
+Gm did not follow the resistor
+   The first multiplier held gm R of its own core at l = 2 um and 10 uA per square, while the pairs run at
+   l = 0.5 um and 0.67 uA per square. Gm of the unit cell times one degeneration resistor moved by -7.3% and
+   +8.2% at ss_cold and ff_hot. The core is now four pair fingers against forty-eight (K = 12) with its
+   drains held near the pair's 0.3 V by cascodes, and its resistor is twelve units of the degeneration
+   resistor. The ``gm`` bench reads -0.4% and +0.5%.
+
+Core collapsed after the kick
+   With the first start-up branch the new core, whose wide xm2 and cascode gates were still rising, fell
+   back after the enable edge and restarted 85 ns later at tt and about 140 ns later at ss_cold. A second
+   start-up device (``xsv``) now lifts the cascode gates with the core, and the kick is stronger (``xsu``
+   w = 4 um, ``xcs`` 130 fF).
+
+Kick held too long
+   The stronger kick with the weak ``xss`` kept the start-up device on, so the reference overshot by 4% and
+   took 373 ns to settle at ss_cold. ``xss`` is now w = 2 um, l = 0.5 um and ends the kick as soon as ``nm``
+   passes threshold.
+
+Reference followed the supply
+   Cascode gates lifted by a resistor in the core branch put the mirror drain near 1.03 V, close to triode
+   at ss_cold, and the supply-ramp start-up read 206 ns. The cascode gates have their own branch again.
+
+Cascode-bias diode in lvt
+   An ``nfet_01v8_lvt`` diode on ``nm`` saw 0.66 V of body bias and put the core drains at 0.56 V, outside
+   the cascode headroom at ss_cold. The diode is ``nfet_01v8`` at w = 1.5 um, l = 2 um.
+
+Power-down leakage of the boost sources
+   The lvt boost sources and the VBC source leaked 3.9 uA into their diodes at ff_hot. A ``pfet_01v8`` switch
+   on PD in the sources of ``xsc`` and ``xscb`` and an ``nfet_01v8`` switch in the drains of ``xsnb`` and
+   ``xsbb`` cut the path. These standard-threshold devices are fully on while enabled and carry no bias of
+   their own, so the lvt rule for PMOS in a current path does not apply to them. The filter draws 0.88 uA
+   in power-down at ff_hot.
+
+Reference sigma from the cell's own resistor
+   With a w = 2 um degeneration resistor the 30-sample sigma of Gm R read 0.50 to 0.58% over three seed
+   sets, against 0.5%. The cell alone with ideal line references gave 0.55%, nearly all from the head
+   mismatch of its own resistor. The degeneration resistors and the multiplier units are now w = 4 um at the
+   same resistance, which gives 0.32%.
+
+Offset margin
+   The output sigma read 4.45 mV. A sensitivity run put the error evenly on the pair, the fixed loads, the
+   tails and the buffer follower. Tails and loads went to l = 3 um at the same W/L, which gives 2.82 mV
+   with the tracking bias.
+
+HD3 at ss_cold
+   -39.5 dBc. Trial copies with the gate-oxide capacitors made linear, quiet tail copies, no bank junctions
+   and no buffer load changed nothing, so the cause is the pair's linear range at 0.63 of typical current,
+   worst in the second section, whose cells cancel less. The tracking bias holds I R to 0.92 of typical
+   there and gives -45.75 dBc.
+
+Trim step after the tracking bias
+   2.10% at ss_cold and 2.23% with fast devices and high passives, because the unit grows with the cap-high
+   corner faster than the fixed part. The unit went from 4.2 to 3.98 um square and each node got 2.7 um
+   more gate oxide.
+
+Common-mode loops at the X nodes
+   With the real node loads the X2 loop read 37.6 degrees at tt and 41.3 at ss_cold, and X1 48.8 at tt, all
+   at code 0. The amplifier's gate-node pole and the CMC line pole sat near the 40 MHz crossover, which the
+   old bench's ideal 2.5 pF node hid. The amplifier now has two tail fingers and half the resistances,
+   which doubles the gate-node pole for 0.14 mW. An ``nfet_01v8_lvt`` follower, tried first, raised the loop
+   gain at ff, 85 C, 1.62 V from 0.85 to 7.7 dB but cut the margins to 30 degrees and was not kept.
+
+Kit resistor noise
+   The plan took ``res_high_po`` as noiseless, because the kit's reference model sets ``isnoisy=0``. The
+   combined models that sign-off loads give it thermal noise, so injectors beside every resistor counted it
+   twice (339 uV instead of 301 uV at tt). The noise bench now asks the simulator, resistor by resistor,
+   whether it is noisy and injects thermal noise only for a silent one; at every corner it finds 66 kit
+   resistors and injects none.
+
+Floating dummy capacitors
+   The first drawn trim bank shorted the plates of each dummy unit but left them floating. The extracted
+   section then had two nodes with no DC path, and the operating point of the ``section`` bench failed with
+   a singular matrix. The dummies are tied to VSS.
+
+Extracted node capacitance
+   The extracted first section carried 499 fF more on each X node and 373 fF more on each Y node than its
+   schematic, measured by a current injection at 150 to 300 MHz. The gate-oxide capacitors of the first
+   section went from 73.7 and 85.7 um to 47.3 and 70.3 um of width, which puts both sections within 0.2% of
+   each other at code 0.
+
 Missed limits
 -------------
 
