@@ -15,41 +15,58 @@ xtrimx XP XN B0 B1 B2 B3 B4 botxp0 botxp1 botxp2 botxp3 botxp4 botxn0 botxn1 bot
 xtrimy OUTP OUTN B0 B1 B2 B3 B4 botyp0 botyp1 botyp2 botyp3 botyp4 botyn0 botyn1 botyn2 botyn3 botyn4 VSS espgmc_trim
 
 * fixed capacitance, equal total on all four nodes
-xmosxp VSS XP VSS VSS sky130_fd_pr__nfet_01v8 w=56.7 l=2 ad=16.443 as=16.443 pd=113.98 ps=113.98   ; gate oxide, short l keeps the channel resistance low
-xmosxn VSS XN VSS VSS sky130_fd_pr__nfet_01v8 w=56.7 l=2 ad=16.443 as=16.443 pd=113.98 ps=113.98
-xmosyp VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=100.7 l=2 ad=29.203 as=29.203 pd=201.98 ps=201.98   ; y carries fewer device terminals
-xmosyn VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=100.7 l=2 ad=29.203 as=29.203 pd=201.98 ps=201.98
-xmimxp XP VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6   ; fixed mim, does not follow the mos corners
-xmimxn XN VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
-xmimyp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
-xmimyn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+xmosxp VSS XP VSS VSS sky130_fd_pr__nfet_01v8 w=66.7 l=2 ad=19.343 as=19.343 pd=133.98 ps=133.98   ; gate oxide, short l keeps the channel resistance low
+xmosxn VSS XN VSS VSS sky130_fd_pr__nfet_01v8 w=66.7 l=2 ad=19.343 as=19.343 pd=133.98 ps=133.98
+xmosyp VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=110.7 l=2 ad=32.103 as=32.103 pd=221.98 ps=221.98   ; y carries fewer device terminals
+xmosyn VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=110.7 l=2 ad=32.103 as=32.103 pd=221.98 ps=221.98
 cwxp XP VSS 20f   ; wire estimate
 cwxn XN VSS 20f   ; wire estimate
 cwyp OUTP VSS 20f   ; wire estimate
 cwyn OUTN VSS 20f   ; wire estimate
-cwcx CMCX VSS 10f   ; wire estimate
-cwcy CMCY VSS 10f   ; wire estimate
+cwcx CMCX VSS 160f   ; wire estimate, as extracted in the first section
+cwcy CMCY VSS 96f   ; wire estimate, as extracted in the first section
 
-* bottom-plate estimates, counted only while a bit is off
-cbxp0 botxp0 VSS 2f
-cbxp1 botxp1 VSS 4f
-cbxp2 botxp2 VSS 8f
-cbxp3 botxp3 VSS 16f
-cbxp4 botxp4 VSS 32f
-cbxn0 botxn0 VSS 2f
-cbxn1 botxn1 VSS 4f
-cbxn2 botxn2 VSS 8f
-cbxn3 botxn3 VSS 16f
-cbxn4 botxn4 VSS 32f
-cbyp0 botyp0 VSS 2f
-cbyp1 botyp1 VSS 4f
-cbyp2 botyp2 VSS 8f
-cbyp3 botyp3 VSS 16f
-cbyp4 botyp4 VSS 32f
-cbyn0 botyn0 VSS 2f
-cbyn1 botyn1 VSS 4f
-cbyn2 botyn2 VSS 8f
-cbyn3 botyn3 VSS 16f
-cbyn4 botyn4 VSS 32f
+* bottom-plate estimates, from the extraction of the drawn first section
+* Each depends on the state of its bit, so it sits on the bank port and not on the node.
+cbxp0 botxp0 VSS 13.2f
+ctxp0 botxp0 XP 1.9f
+cbxp1 botxp1 VSS 11.1f
+ctxp1 botxp1 XP 3.7f
+cbxp2 botxp2 VSS 12.4f
+ctxp2 botxp2 XP 6.7f
+cbxp3 botxp3 VSS 19.8f
+ctxp3 botxp3 XP 15f
+cbxp4 botxp4 VSS 32.1f
+ctxp4 botxp4 XP 31.1f
+cbxn0 botxn0 VSS 8.3f
+ctxn0 botxn0 XN 1.9f
+cbxn1 botxn1 VSS 10.9f
+ctxn1 botxn1 XN 3.5f
+cbxn2 botxn2 VSS 13.4f
+ctxn2 botxn2 XN 7.5f
+cbxn3 botxn3 VSS 19.9f
+ctxn3 botxn3 XN 15.4f
+cbxn4 botxn4 VSS 32.5f
+ctxn4 botxn4 XN 31.2f
+cbyp0 botyp0 VSS 13.2f
+ctyp0 botyp0 OUTP 1.9f
+cbyp1 botyp1 VSS 11.1f
+ctyp1 botyp1 OUTP 3.7f
+cbyp2 botyp2 VSS 12.4f
+ctyp2 botyp2 OUTP 6.7f
+cbyp3 botyp3 VSS 19.8f
+ctyp3 botyp3 OUTP 15f
+cbyp4 botyp4 VSS 32.1f
+ctyp4 botyp4 OUTP 31.1f
+cbyn0 botyn0 VSS 8.3f
+ctyn0 botyn0 OUTN 1.9f
+cbyn1 botyn1 VSS 10.9f
+ctyn1 botyn1 OUTN 3.5f
+cbyn2 botyn2 VSS 13.4f
+ctyn2 botyn2 OUTN 7.5f
+cbyn3 botyn3 VSS 19.9f
+ctyn3 botyn3 OUTN 15.4f
+cbyn4 botyn4 VSS 32.5f
+ctyn4 botyn4 OUTN 31.2f
 
 .ends espgmc_biquad2

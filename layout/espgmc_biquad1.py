@@ -294,20 +294,29 @@ class CellBuilder:
         c.via1(x - 165, y + b1, x + 165, y + b1 + 400)
         self.drops.append((low, bottom_net, x, y + b1 + 200))
 
-    def spines(self):
+    def spines(self, local=()):
+        """Spines at the right edge; a net in `local` stays in one channel and gets none."""
         c = self.canvas
-        nets = spread({net for (_, net) in self.tracks})
+        nets = spread({net for (_, net) in self.tracks if net not in local})
         self.spine_x = {}
         for k, net in enumerate(nets):
             if net is not None:
                 self.spine_x[net] = self.width + k * SPINE_PITCH + SPINE_W // 2
-        # each track runs from its leftmost drop to its spine
-        starts = {}
+        # each track runs from its leftmost drop to its spine, a local one between its drops
+        ends = {}
         for channel, net, x, *_ in self.drops + self.landings:
-            starts[(channel, net)] = min(starts.get((channel, net), x), x)
+            low, high = ends.get((channel, net), (x, x))
+            ends[(channel, net)] = (min(low, x), max(high, x))
         for (channel, net), y in self.tracks.items():
-            x_end = self.spine_x[net] + SPINE_W // 2
-            x_start = starts.get((channel, net), x_end - SPINE_W) - 400
+            if net in local:
+                if channel not in {ch for ch, other in self.tracks if other == net} or len(
+                        {ch for ch, other in self.tracks if other == net}) != 1:
+                    raise ValueError(f"{self.name}: local net {net} spans more than one channel")
+                x_start, x_end = ends[(channel, net)]
+                x_start, x_end = x_start - 400, x_end + 400
+            else:
+                x_end = self.spine_x[net] + SPINE_W // 2
+                x_start = ends.get((channel, net), (x_end - SPINE_W, 0))[0] - 400
             c.box("met3", x_start, y - TRACK_W // 2, x_end, y + TRACK_W // 2)
         for channel, net, x, y_from in self.drops:
             y = self.tracks[(channel, net)]
@@ -315,6 +324,8 @@ class CellBuilder:
             c.via2(x - 200, y - 200, x + 200, y + 200)
         heights = {}
         for (channel, net), y in self.tracks.items():
+            if net in local:
+                continue
             low, high = heights.get(net, (y, y))
             heights[net] = (min(low, y), max(high, y))
         for net, (low, high) in heights.items():
@@ -441,7 +452,8 @@ class TrimBuilder(CellBuilder):
         for k, net in enumerate([top_n, top_p]):
             self.tracks[(channel, net)] = array_top + CHANNEL_MARGIN + k * TRACK_PITCH + TRACK_W // 2
         self.width = max(self.width, self.array_right + 1000)
-        self.spines()
+        # bottom plates meet only their own switch, so they need no spine
+        self.spines(local=set(names[top_p]) | set(names[top_n]))
         for side, strap_y in straps:
             spine = self.spine_x[side]
             c.box("met5", x0 - 800, strap_y - 800, spine + 800, strap_y + 800)
@@ -501,7 +513,7 @@ CMFB_ROWS = [
 def fixed_rows(devices):
     mos = [(d["name"], 0, 1) for d in devices if "fet" in d["model"]]
     mim = [(d["name"], 0, 1) for d in devices if "cap_mim" in d["model"]]
-    return [{"kind": "n", "parts": mos}, {"kind": "c", "parts": mim}]
+    return [row for row in ({"kind": "n", "parts": mos}, {"kind": "c", "parts": mim}) if row["parts"]]
 
 
 BUS_W = 800
@@ -546,6 +558,10 @@ def assemble(layout, schematic):
     for name, builder, mapping in placements:
         top.place(builder.canvas, x, 0)
         for port, net in mapping.items():
+            if port not in builder.spine_x:
+                if sum(net in other.values() for _, _, other in placements) > 1 or net in biquad["ports"]:
+                    raise ValueError(f"{name}: port {port} on {net} is joined outside the cell but has no spine")
+                continue
             spine_x = x + builder.spine_x[port]
             low, high = builder.spine_span[port]
             spines.append((net, spine_x, high + 400))
