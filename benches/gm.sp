@@ -29,22 +29,22 @@ ehn hn 0 vcm 0 1
 * degeneration resistor copy
 * Sixteen units in four strings of four average out the copy's own mismatch.
 ir 0 r1 50u
-xr1 r1 r2 0 sky130_fd_pr__res_high_po w=4 l=18.2
-xr2 r2 r3 0 sky130_fd_pr__res_high_po w=4 l=18.2
-xr3 r3 r4 0 sky130_fd_pr__res_high_po w=4 l=18.2
-xr4 r4 0 0 sky130_fd_pr__res_high_po w=4 l=18.2
-xr5 r1 r6 0 sky130_fd_pr__res_high_po w=4 l=18.2
-xr6 r6 r7 0 sky130_fd_pr__res_high_po w=4 l=18.2
-xr7 r7 r8 0 sky130_fd_pr__res_high_po w=4 l=18.2
-xr8 r8 0 0 sky130_fd_pr__res_high_po w=4 l=18.2
-xr9 r1 r10 0 sky130_fd_pr__res_high_po w=4 l=18.2
-xr10 r10 r11 0 sky130_fd_pr__res_high_po w=4 l=18.2
-xr11 r11 r12 0 sky130_fd_pr__res_high_po w=4 l=18.2
-xr12 r12 0 0 sky130_fd_pr__res_high_po w=4 l=18.2
-xr13 r1 r14 0 sky130_fd_pr__res_high_po w=4 l=18.2
-xr14 r14 r15 0 sky130_fd_pr__res_high_po w=4 l=18.2
-xr15 r15 r16 0 sky130_fd_pr__res_high_po w=4 l=18.2
-xr16 r16 0 0 sky130_fd_pr__res_high_po w=4 l=18.2
+xr1 r1 r2 0 sky130_fd_pr__res_high_po w=4 l=17.7
+xr2 r2 r3 0 sky130_fd_pr__res_high_po w=4 l=17.7
+xr3 r3 r4 0 sky130_fd_pr__res_high_po w=4 l=17.7
+xr4 r4 0 0 sky130_fd_pr__res_high_po w=4 l=17.7
+xr5 r1 r6 0 sky130_fd_pr__res_high_po w=4 l=17.7
+xr6 r6 r7 0 sky130_fd_pr__res_high_po w=4 l=17.7
+xr7 r7 r8 0 sky130_fd_pr__res_high_po w=4 l=17.7
+xr8 r8 0 0 sky130_fd_pr__res_high_po w=4 l=17.7
+xr9 r1 r10 0 sky130_fd_pr__res_high_po w=4 l=17.7
+xr10 r10 r11 0 sky130_fd_pr__res_high_po w=4 l=17.7
+xr11 r11 r12 0 sky130_fd_pr__res_high_po w=4 l=17.7
+xr12 r12 0 0 sky130_fd_pr__res_high_po w=4 l=17.7
+xr13 r1 r14 0 sky130_fd_pr__res_high_po w=4 l=17.7
+xr14 r14 r15 0 sky130_fd_pr__res_high_po w=4 l=17.7
+xr15 r15 r16 0 sky130_fd_pr__res_high_po w=4 l=17.7
+xr16 r16 0 0 sky130_fd_pr__res_high_po w=4 l=17.7
 
 .control
 set num_threads=1

@@ -13,18 +13,18 @@ xm1 d1 nm VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 p
 xm2 d2 nm rs VSS sky130_fd_pr__nfet_01v8 w=720 l=0.5 ad=208.8 as=208.8 pd=1440.58 ps=1440.58 $ k = 12, from a simulated gm r
 xc1 nm vc d1 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xc2 pm vc d2 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xrs1 rs rs1 VSS sky130_fd_pr__res_high_po w=4 l=18.2 $ 12 units of the degeneration resistor, 3 in series, 4 strings
-xrs2 rs1 rs2 VSS sky130_fd_pr__res_high_po w=4 l=18.2
-xrs3 rs2 VSS VSS sky130_fd_pr__res_high_po w=4 l=18.2
-xrs4 rs rs4 VSS sky130_fd_pr__res_high_po w=4 l=18.2
-xrs5 rs4 rs5 VSS sky130_fd_pr__res_high_po w=4 l=18.2
-xrs6 rs5 VSS VSS sky130_fd_pr__res_high_po w=4 l=18.2
-xrs7 rs rs7 VSS sky130_fd_pr__res_high_po w=4 l=18.2
-xrs8 rs7 rs8 VSS sky130_fd_pr__res_high_po w=4 l=18.2
-xrs9 rs8 VSS VSS sky130_fd_pr__res_high_po w=4 l=18.2
-xrs10 rs rs10 VSS sky130_fd_pr__res_high_po w=4 l=18.2
-xrs11 rs10 rs11 VSS sky130_fd_pr__res_high_po w=4 l=18.2
-xrs12 rs11 VSS VSS sky130_fd_pr__res_high_po w=4 l=18.2
+xrs1 rs rs1 VSS sky130_fd_pr__res_high_po w=4 l=17.7 $ 12 units of the degeneration resistor, 3 in series, 4 strings
+xrs2 rs1 rs2 VSS sky130_fd_pr__res_high_po w=4 l=17.7
+xrs3 rs2 VSS VSS sky130_fd_pr__res_high_po w=4 l=17.7
+xrs4 rs rs4 VSS sky130_fd_pr__res_high_po w=4 l=17.7
+xrs5 rs4 rs5 VSS sky130_fd_pr__res_high_po w=4 l=17.7
+xrs6 rs5 VSS VSS sky130_fd_pr__res_high_po w=4 l=17.7
+xrs7 rs rs7 VSS sky130_fd_pr__res_high_po w=4 l=17.7
+xrs8 rs7 rs8 VSS sky130_fd_pr__res_high_po w=4 l=17.7
+xrs9 rs8 VSS VSS sky130_fd_pr__res_high_po w=4 l=17.7
+xrs10 rs rs10 VSS sky130_fd_pr__res_high_po w=4 l=17.7
+xrs11 rs10 rs11 VSS sky130_fd_pr__res_high_po w=4 l=17.7
+xrs12 rs11 VSS VSS sky130_fd_pr__res_high_po w=4 l=17.7
 xr3 VDD s3 VDD sky130_fd_pr__res_high_po w=4 l=28 $ 4 lf, degenerated for matching
 xm3 nm pm s3 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xr4 VDD s4 VDD sky130_fd_pr__res_high_po w=4 l=28

@@ -28,45 +28,45 @@ cwcy CMCY VSS 96f   ; wire estimate, as extracted in the first section
 
 * bottom-plate estimates, from the extraction of the drawn first section
 * Each depends on the state of its bit, so it sits on the bank port and not on the node.
-cbxp0 botxp0 VSS 13.2f
+cbxp0 botxp0 VSS 6.1f
 ctxp0 botxp0 XP 1.9f
-cbxp1 botxp1 VSS 11.1f
+cbxp1 botxp1 VSS 7.1f
 ctxp1 botxp1 XP 3.7f
-cbxp2 botxp2 VSS 12.4f
+cbxp2 botxp2 VSS 13.1f
 ctxp2 botxp2 XP 6.7f
-cbxp3 botxp3 VSS 19.8f
+cbxp3 botxp3 VSS 19.4f
 ctxp3 botxp3 XP 15f
-cbxp4 botxp4 VSS 32.1f
+cbxp4 botxp4 VSS 31.4f
 ctxp4 botxp4 XP 31.1f
-cbxn0 botxn0 VSS 8.3f
+cbxn0 botxn0 VSS 7.9f
 ctxn0 botxn0 XN 1.9f
-cbxn1 botxn1 VSS 10.9f
+cbxn1 botxn1 VSS 10f
 ctxn1 botxn1 XN 3.5f
-cbxn2 botxn2 VSS 13.4f
+cbxn2 botxn2 VSS 10.6f
 ctxn2 botxn2 XN 7.5f
-cbxn3 botxn3 VSS 19.9f
+cbxn3 botxn3 VSS 18.4f
 ctxn3 botxn3 XN 15.4f
-cbxn4 botxn4 VSS 32.5f
+cbxn4 botxn4 VSS 31.8f
 ctxn4 botxn4 XN 31.2f
-cbyp0 botyp0 VSS 13.2f
+cbyp0 botyp0 VSS 6.1f
 ctyp0 botyp0 OUTP 1.9f
-cbyp1 botyp1 VSS 11.1f
+cbyp1 botyp1 VSS 7.1f
 ctyp1 botyp1 OUTP 3.7f
-cbyp2 botyp2 VSS 12.4f
+cbyp2 botyp2 VSS 13.1f
 ctyp2 botyp2 OUTP 6.7f
-cbyp3 botyp3 VSS 19.8f
+cbyp3 botyp3 VSS 19.4f
 ctyp3 botyp3 OUTP 15f
-cbyp4 botyp4 VSS 32.1f
+cbyp4 botyp4 VSS 31.4f
 ctyp4 botyp4 OUTP 31.1f
-cbyn0 botyn0 VSS 8.3f
+cbyn0 botyn0 VSS 7.9f
 ctyn0 botyn0 OUTN 1.9f
-cbyn1 botyn1 VSS 10.9f
+cbyn1 botyn1 VSS 10f
 ctyn1 botyn1 OUTN 3.5f
-cbyn2 botyn2 VSS 13.4f
+cbyn2 botyn2 VSS 10.6f
 ctyn2 botyn2 OUTN 7.5f
-cbyn3 botyn3 VSS 19.9f
+cbyn3 botyn3 VSS 18.4f
 ctyn3 botyn3 OUTN 15.4f
-cbyn4 botyn4 VSS 32.5f
+cbyn4 botyn4 VSS 31.8f
 ctyn4 botyn4 OUTN 31.2f
 
 .ends espgmc_biquad2

@@ -3,7 +3,7 @@
 * input pair
 xinp drn INP sp VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58   ; 8 pair fingers, gm/id near 18
 xinn drp INN sn VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xrdeg sp sn VSS sky130_fd_pr__res_high_po w=4 l=18.2   ; r + 2/gm = 1/388 uS, w = 4 um keeps its own mismatch near 0.2%
+xrdeg sp sn VSS sky130_fd_pr__res_high_po w=4 l=17.7   ; r + 2/gm = 1/388 uS, w = 4 um keeps its own mismatch near 0.2%
 
 * split tails
 xtailp sp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58   ; 8 tail fingers, 0.15 V overdrive

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ["espgmc_gm", "espgmc_gmq1", "espgmc_cmfb", "espgmc_trim", "espgmc_biquad1"]
 
 TRACK_W = 500
-TRACK_PITCH = 1000
+TRACK_PITCH = 1600
 CHANNEL_MARGIN = 600
 DROP_W = 300
 SPINE_W = 600
@@ -187,9 +187,15 @@ class CellBuilder:
         c = self.canvas
         x = 2000
         start = x
+        targets = row.get("centres", {})
+        spans = []
         for item, cell in placed:
             if kind in ("n", "p"):
+                # a device moved right leaves room for a tap column on each side of the gap
+                if item["name"] in targets and targets[item["name"]] - cell.width // 2 > x:
+                    x = max(x + 1330, targets[item["name"]] - cell.width // 2)
                 self.place_mos(item, cell, x, origin, channel_low, channel_high)
+                spans.append((x, x + cell.width))
                 x += cell.width + DEVICE_GAP
             elif kind == "c":
                 self.place_mim(item, cell, x, origin, channel_low, channel_high)
@@ -205,13 +211,8 @@ class CellBuilder:
                 top = max(cell.bar_top for _, cell in placed)
                 c.box("nwell", start - 1800, origin - 1320, stop + 1800, origin + top + 200)
             height = max(cell.height for _, cell in placed)
-            edges = [start - DEVICE_GAP]
-            cursor = start
-            for _, cell in placed:
-                cursor += cell.width
-                edges.append(cursor)
-                cursor += DEVICE_GAP
-            for left in edges:
+            lefts = sorted({left - DEVICE_GAP for left, _ in spans} | {right for _, right in spans})
+            for left in lefts:
                 self.tap_column(kind, left, origin, height)
         self.width = max(self.width, x + 1000)
         return high_y + len(above) * TRACK_PITCH + CHANNEL_MARGIN
@@ -309,8 +310,7 @@ class CellBuilder:
             ends[(channel, net)] = (min(low, x), max(high, x))
         for (channel, net), y in self.tracks.items():
             if net in local:
-                if channel not in {ch for ch, other in self.tracks if other == net} or len(
-                        {ch for ch, other in self.tracks if other == net}) != 1:
+                if sum(other == net for _, other in self.tracks) != 1:
                     raise ValueError(f"{self.name}: local net {net} spans more than one channel")
                 x_start, x_end = ends[(channel, net)]
                 x_start, x_end = x_start - 400, x_end + 400
@@ -359,14 +359,41 @@ class TrimBuilder(CellBuilder):
     GAP = 2600
 
     def __init__(self, layout, schematic):
-        switches = [d for d in schematic["devices"] if "nfet" in d["model"]]
-        rows = [{"kind": "n", "parts": [(d["name"], 0, 1) for d in switches]}]
-        super().__init__(layout, "espgmc_trim", schematic, rows)
         self.units = [d for d in schematic["devices"] if "cap_mim" in d["model"]]
         sizes = {(d["params"]["w"], d["params"]["l"]) for d in self.units}
         if len(sizes) != 1:
             raise ValueError(f"trim bank units differ in size: {sorted(sizes)}")
-        self.unit = self.mim_cell(*sizes.pop())
+        unit_w = snap(sizes.pop()[0] * 1000)
+        # each switch sits under the gap where its bit drops, so its bottom-plate track stays short
+        switches = [d for d in schematic["devices"] if "nfet" in d["model"]]
+        centres = {}
+        for d in switches:
+            gap, which = self.DROPS[self.bit_of(schematic, d)]
+            centres[d["name"]] = self.slot_x(unit_w, gap, which)
+        switches.sort(key=lambda d: centres[d["name"]])
+        rows = [{"kind": "n", "parts": [(d["name"], 0, 1) for d in switches], "centres": centres}]
+        super().__init__(layout, "espgmc_trim", schematic, rows)
+        self.unit = self.mim_cell(unit_w / 1000, unit_w / 1000)
+
+    # (side, bit) -> (gap between unit columns, slot in the gap) of its drop
+    DROPS = {("p", 4): (2, 1), ("p", 3): (1, 1), ("p", 2): (0, 1), ("p", 1): (4, 1), ("p", 0): (6, 1),
+             ("n", 4): (1, 2), ("n", 3): (3, 2), ("n", 2): (5, 2), ("n", 1): (2, 2), ("n", 0): (0, 2)}
+    ARRAY_X0 = 3000
+
+    @classmethod
+    def slot_x(cls, unit_w, gap, which):
+        right_edge = cls.ARRAY_X0 + gap * (unit_w + cls.GAP) + unit_w
+        return right_edge + (700 if which == 1 else 1900)
+
+    @staticmethod
+    def bit_of(schematic, switch):
+        """Side and bit of a bank switch, from the units on its drain."""
+        top_p, top_n = schematic["ports"][0], schematic["ports"][1]
+        tops = [d["nets"][0] for d in schematic["devices"]
+                if "cap_mim" in d["model"] and d["nets"][1] == switch["nets"][0]]
+        if not tops or len(set(tops)) != 1 or tops[0] not in (top_p, top_n):
+            raise ValueError(f"switch {switch['name']} drives no unit of one side")
+        return ("p" if tops[0] == top_p else "n", len(tops).bit_length() - 1)
 
     def groups(self, side):
         counts = {}
@@ -390,13 +417,12 @@ class TrimBuilder(CellBuilder):
         cw, cl = self.unit.size
         pitch_x = cw + self.GAP
         pitch_y = cl + self.GAP
-        x0 = 3000
+        x0 = self.ARRAY_X0
         y0 = y + 2000
         self.array_x0 = x0
 
         def slot(gap, which):
-            right_edge = x0 + gap * pitch_x + cw
-            return right_edge + (700 if which == 1 else 1900)
+            return self.slot_x(cw, gap, which)
 
         # (side, [(net, first column, units)], {net: (gap, slot)})
         p4, p3, p2, p1, p0 = names[top_p]
@@ -411,8 +437,8 @@ class TrimBuilder(CellBuilder):
             (top_p, [(p4, 0, 8)]),
             (top_n, [(n4, 0, 8)]),
         ]
-        drops = {p4: (2, 1), p3: (1, 1), p2: (0, 1), p1: (4, 1), p0: (6, 1),
-                 n4: (1, 2), n3: (3, 2), n2: (5, 2), n1: (2, 2), n0: (0, 2)}
+        drops = {net: self.DROPS[(side, 4 - k)] for side, top in (("p", top_p), ("n", top_n))
+                 for k, net in enumerate(names[top])}
         c = self.canvas
         lowest = {}
         straps = []
