@@ -2,7 +2,7 @@
 
 * positive side
 xsp0 BP0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; ron*c under 1/(100 w0) at ss_cold
-xcp0_0 P BP0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   ; 4 um square unit, largest step under 2% at ss_cold
+xcp0_0 P BP0 sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2   ; lsb unit larger, it makes up for the off-state share of its bottom plate
 xsp1 BP1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; scaled with its bit
 xcp1_0 P BP1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xcp1_1 P BP1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
@@ -40,7 +40,7 @@ xcp4_15 P BP4 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 
 * negative side
 xsn0 BN0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; ron*c under 1/(100 w0) at ss_cold
-xcn0_0 N BN0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   ; 4 um square unit, largest step under 2% at ss_cold
+xcn0_0 N BN0 sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 xsn1 BN1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; scaled with its bit
 xcn1_0 N BN1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xcn1_1 N BN1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9

@@ -360,10 +360,15 @@ class TrimBuilder(CellBuilder):
 
     def __init__(self, layout, schematic):
         self.units = [d for d in schematic["devices"] if "cap_mim" in d["model"]]
-        sizes = {(d["params"]["w"], d["params"]["l"]) for d in self.units}
-        if len(sizes) != 1:
-            raise ValueError(f"trim bank units differ in size: {sorted(sizes)}")
-        unit_w = snap(sizes.pop()[0] * 1000)
+        # every bit is built of one unit size, the array pitch follows the most common one
+        sizes = [(d["params"]["w"], d["params"]["l"]) for d in self.units]
+        self.sizes = {}
+        for d in self.units:
+            size = (d["params"]["w"], d["params"]["l"])
+            if self.sizes.setdefault(d["nets"][1], size) != size:
+                raise ValueError(f"trim bank bit on {d['nets'][1]} mixes unit sizes")
+        common = max(set(sizes), key=sizes.count)
+        unit_w = snap(common[0] * 1000)
         # each switch sits under the gap where its bit drops, so its bottom-plate track stays short
         switches = [d for d in schematic["devices"] if "nfet" in d["model"]]
         centres = {}
@@ -373,7 +378,8 @@ class TrimBuilder(CellBuilder):
         switches.sort(key=lambda d: centres[d["name"]])
         rows = [{"kind": "n", "parts": [(d["name"], 0, 1) for d in switches], "centres": centres}]
         super().__init__(layout, "espgmc_trim", schematic, rows)
-        self.unit = self.mim_cell(unit_w / 1000, unit_w / 1000)
+        self.unit = self.mim_cell(*common)
+        self.unit_cells = {net: self.mim_cell(*size) for net, size in self.sizes.items()}
 
     # (side, bit) -> (gap between unit columns, slot in the gap) of its drop
     DROPS = {("p", 4): (2, 1), ("p", 3): (1, 1), ("p", 2): (0, 1), ("p", 1): (4, 1), ("p", 0): (6, 1),
@@ -383,7 +389,7 @@ class TrimBuilder(CellBuilder):
     @classmethod
     def slot_x(cls, unit_w, gap, which):
         right_edge = cls.ARRAY_X0 + gap * (unit_w + cls.GAP) + unit_w
-        return right_edge + (700 if which == 1 else 1900)
+        return right_edge + (850 if which == 1 else 1900)
 
     @staticmethod
     def bit_of(schematic, switch):
@@ -445,17 +451,19 @@ class TrimBuilder(CellBuilder):
         for index, (side, groups) in enumerate(layout_rows):
             row_y = y0 + index * pitch_y
             for net, first, count in groups:
+                unit = self.unit_cells.get(net, self.unit)
                 for k in range(count):
-                    c.place(self.unit.canvas, x0 + (first + k) * pitch_x, row_y)
+                    c.place(unit.canvas, x0 + (first + k) * pitch_x, row_y)
                 sheet_x1 = x0 + first * pitch_x - 200
-                sheet_x2 = x0 + (first + count - 1) * pitch_x + cw + 200
+                sheet_x2 = x0 + (first + count - 1) * pitch_x + unit.size[0] + 200
                 c.box("met3", sheet_x1, row_y - 200, sheet_x2, row_y + cl + 200)
                 if net is None:
                     self.short_dummy(x0 + first * pitch_x, row_y, at_right=(first == self.COLUMNS - 1))
                     continue
                 for k in range(count):
-                    ux = x0 + (first + k) * pitch_x
-                    c.box("via4", ux + cw // 2 - 400, row_y + cl // 2 - 400, ux + cw // 2 + 400, row_y + cl // 2 + 400)
+                    ux = x0 + (first + k) * pitch_x + unit.size[0] // 2
+                    uy = row_y + cl // 2
+                    c.box("via4", ux - 400, uy - 400, ux + 400, uy + 400)
                 gap, which = drops[net]
                 xd = slot(gap, which)
                 # a single unit reaches its slot through a met3 tab
