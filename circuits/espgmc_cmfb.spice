@@ -21,7 +21,7 @@ xtailb tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.5
 * level shift
 * The gate pole sets the phase margin of the X loops. Twice the tail current into half the
 * resistance keeps the level and the loop gain and doubles the pole frequency.
-xrgate VDD gate VSS sky130_fd_pr__res_high_po w=0.35 l=33   ; zero node offset at tt
+xrgate VDD gate VSS sky130_fd_pr__res_high_po w=0.35 l=26   ; node common mode near vcm at tt and at the fast 1.62 V crossing
 
 * cmc driver
 * The follower keeps the cmc line pole near 60 MHz on the heaviest node (about 15 load gates).
