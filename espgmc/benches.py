@@ -108,6 +108,8 @@ def trim_search(filt):
     code = measure.nearest_code(fc_by_code, TARGET_HZ)
     filt.set_code(code)
     filt.spice.temperature(filt.temp)
+    # a self-biased reference can also settle at zero current at the measurement temperature
+    filt.check_bias()
     return code, fc_by_code
 
 

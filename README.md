@@ -84,26 +84,40 @@ Blocks
 
 | Cell | File | Contents |
 |---|---|---|
-| `espgmc_gm` | `circuits/espgmc_gm.spice` | unit transconductor, 393 uS at tt: degenerated `nfet_01v8` pair, split tails, NMOS cascodes, degenerated `pfet_01v8_lvt` loads with a CMFB-controlled part |
+| `espgmc_gm` | `circuits/espgmc_gm.spice` | unit transconductor, 388 uS at tt: degenerated `nfet_01v8` pair, split tails, NMOS cascodes, degenerated `pfet_01v8_lvt` loads with a CMFB-controlled part |
 | `espgmc_gmq1`, `espgmc_gmq2` | `circuits/espgmc_gmq1.spice`, `circuits/espgmc_gmq2.spice` | damping transconductors, the unit cell scaled to 0.765 and 1.848 |
 | `espgmc_cmfb` | `circuits/espgmc_cmfb.spice` | continuous-time common-mode feedback of one node pair, clamps the pair to VSS and CMC to VDD in power-down |
-| `espgmc_trim` | `circuits/espgmc_trim.spice` | 5-bit binary bank of 35 fF `cap_mim_m3_1` units switched to VSS, both sides |
-| `espgmc_bias` | `circuits/espgmc_bias.spice` | beta multiplier on `res_high_po` with edge start-up, line mirrors, VCM replica, enable inverter, RC-timed wake boost, power-down clamps |
+| `espgmc_trim` | `circuits/espgmc_trim.spice` | 5-bit binary bank of `cap_mim_m3_1` units (3.9 um square, the LSB 4.2 um) switched to VSS, both sides, bottom plates brought out as ports |
+| `espgmc_bias` | `circuits/espgmc_bias.spice` | beta multiplier whose core is a scaled copy of the pair device and whose resistor is built of degeneration-resistor units, edge start-up, line mirrors, VCM replica, enable inverter, RC-timed wake boost, power-down clamps |
 | `espgmc_buffer` | `circuits/espgmc_buffer.spice` | `nfet_01v8_lvt` source followers with body on source, 200 uA sinks |
-| `espgmc_biquad1`, `espgmc_biquad2` | `circuits/espgmc_biquad1.spice`, `circuits/espgmc_biquad2.spice` | one section each, with two CMFB amplifiers, two trim banks and the fixed node capacitance |
+| `espgmc_biquad1`, `espgmc_biquad2` | `circuits/espgmc_biquad1.spice`, `circuits/espgmc_biquad2.spice` | one section each, with two CMFB amplifiers, two trim banks and gate-oxide node capacitors; the first is drawn, the second carries the wire and bottom-plate estimates taken from the first's extraction |
 | `espgmc` | `circuits/espgmc.spice` | top level |
 
-The bias lines, reference devices and node capacitance budget are described in `doc/design.rst`.
+The bias, the node capacitance and trim budget, and the layout are described in `doc/design.rst`.
+
+Layout
+------
+
+`espgmc_biquad1` is drawn by `layout/espgmc_biquad1.py`, a `klayout.db` script that reads every device size
+from the schematics (`make layout`, run with `$PYTHON_EXE`, writes `build/layout/espgmc_biquad1.gds`). It
+is clean in the PDK's KLayout deck and Magic's full rules and matches its schematic in LVS (Magic and
+netgen) in `signoff/espgmc_biquad1.toml`. `make layout-png` redraws the picture below from the GDS.
+
+![espgmc_biquad1](doc/plots/layout_biquad1.png)
 
 Sign-off
 --------
 
 The project needs `signoff`, the sign-off command installed on the design machines, and ngspice 45 with
-its shared library. `signoff run signoff/espgmc.toml` runs every bench at every corner and holds each
-figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every failure is on the pending list, which `signoff/pending` keeps with the figure and reason of
-each row. The planted fault `tests/faults/bias_no_startup.patch` disconnects the start-up branch of the
-beta multiplier and must fail `bias_startup`.
+its shared library, Magic, netgen and KLayout with a Python that has its `klayout` module (`$PYTHON_EXE`).
+`make test` runs pytest and then `signoff run` on each configuration in `signoff/`. Its last line is the
+verdict of that configuration, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
+is on the pending list, which `signoff/pending` keeps with the figure and reason of each row.
+
+| Configuration | Kind | Holds |
+|---|---|---|
+| `signoff/espgmc.toml` | models | every row of the specification on the whole filter, with `espgmc_biquad1` extracted (capacitance only) and the rest schematic, and the project's rows below |
+| `signoff/espgmc_biquad1.toml` | analog | DRC, LVS and extraction of the drawn first section, and its peaking in the trimmed filter |
 
 | Bench | Kind | Figures |
 |---|---|---|
@@ -111,18 +125,36 @@ beta multiplier and must fail `bias_startup`.
 | `trim` | command, AC of all 32 codes at 27 C | `step_max_pct`, `fc_code0_mhz`, `fc_code31_mhz` |
 | `noise` | command, trimmed `.noise` | `noise_uv` from 1 to 100 MHz |
 | `distortion` | command, trimmed transient | `hd3_dbc` at 10 MHz, 300 mVpp differential |
+| `cmfb` | command, loop gain by Tian's injection | `phase_margin_deg` of the four common-mode loops, `vcm_phase_margin_deg` of the VCM replica loop |
+| `section` | command, analog configuration | `peaking_db` of the first section over its DC gain at the trimmed code |
 | `dc` | deck `benches/dc.sp` | `gain_db` from a +-50 mV step at code 16 |
 | `wake` | deck `benches/wake.sp`, code 31 | `settle_error_pct`, `power_mw`, `powerdown_ua` |
 | `offset` | deck `benches/offset.sp`, 30 mismatch samples | `offset_mv`, `offset_trimmed_mv` |
-| `cmfb` | deck `benches/cmfb.sp` | `phase_margin_deg` at X2 by loop-gain injection |
-| `startup` | deck `benches/startup.sp` | `startup_ns` of the bias reference |
+| `gm` | deck `benches/gm.sp`, unit cell with the real bias | `gm_us`, `gm_r` (Gm times one degeneration resistor measured in the same run) |
+| `startup` | deck `benches/startup.sp` | `startup_ns` from an enable edge and from a 10 us supply ramp |
 
-The command benches are in `espgmc/benches.py`. Each loads the filter once into an in-process ngspice
-session (`espgmc/session.py`), runs the trim search at 27 C (AC of every code, the code nearest 50 MHz is
-kept), and then measures at the corner temperature. The wake figure is the largest deviation from the final
-value over 200 ns to 2 us after each of five enables (after 1 us, 5 ns, 20 ns and 50 ns of power-down),
-and reads 100 when the final value is not within 10% of 200 mV. The start-up figure reads 10000 when the
-reference is below a fifth of its typical value.
+The project's own rows are `gm_tracking` (Gm R within 1% of typical at every corner), `gm_reference_sigma`
+(sigma/mean of Gm R over 30 mismatch samples at most 0.5%), `vcm_stability` (at least 45 degrees),
+`response_corners` (the response row at every corner) and three rows at ff, 85 C and 1.62 V, where the
+load stack has the least headroom.
+
+The command benches are in `espgmc/benches.py` and `espgmc/loops.py`. Each loads the filter once into an
+in-process ngspice session (`espgmc/session.py`) and includes from `circuits/` only the cells that sign-off
+does not supply. The trimmed benches run the trim search at 27 C (AC of every code, the code nearest 50 MHz
+is kept) and then measure at the corner temperature. The loop bench cuts each CMFB output (in a drawn
+section, at the transistors that drive the CMC net) and the replica gate of the bias. The noise bench
+checks in the simulator that every kit resistor is noisy and adds thermal noise for any that is not; the
+combined models that sign-off loads give `res_high_po` its noise, so none is added today. The wake figure
+is the largest deviation from the final value over 200 ns to 2 us after each of five enables (after 1 us,
+5 ns, 20 ns and 50 ns of power-down), and reads 100 when the final value is not within 10% of 200 mV. The
+start-up figure reads 10000 when the reference is below a fifth of its typical value.
+
+Planted faults, each a patch applied to a copy: `tests/faults/bias_no_startup.patch` cuts the start-up
+coupling of the beta multiplier and must fail `bias_startup`; `tests/faults/trim_unit_off_bus.patch`
+leaves one unit of the largest trim bit off its top-plate strap in the layout script and must fail LVS.
+
+`make crossings` runs the shortest bench of each block once at the crossings of the specification's
+ranges (`crossings/espgmc_crossings.toml`, outside CI); the figures are recorded in `doc/design.rst`.
 
 Use
 ---
@@ -131,18 +163,19 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make          # simulates the filter at typical and prints its results
-make test     # pytest, then the whole sign-off run
+make test     # pytest, the layout, then the whole sign-off run of each configuration
 ```
 
 `make` creates a virtual environment in `.venv` and installs numpy, scipy, pytest and matplotlib into it
-from PyPI (`requirements.txt`). ngspice, its shared library `libngspice.so` and `signoff` come with the
-design machine and are not installed by the project. `.ci/run` checks that they are present, installs
-Debian's `python3-venv` with apt only when the Python at hand cannot make a virtual environment, and runs
-`make test`. `make plots` redraws the plots in `doc/plots` from the run folders of the last whole run.
+from PyPI (`requirements.txt`). ngspice, its shared library `libngspice.so`, Magic, netgen, KLayout and
+`signoff` come with the design machine and are not installed by the project. `.ci/run` checks that they
+are present, installs Debian's `python3-venv` with apt only when the Python at hand cannot make a virtual
+environment, and runs `make test`. `make plots` redraws the plots in `doc/plots` from the run folders of
+the last whole run.
 
 Documents
 ---------
 
-- `doc/design.rst`: bias lines, reference devices, capacitance and trim budget.
+- `doc/design.rst`: bias lines, reference devices, capacitance and trim budget, layout, crossing runs.
 - `doc/design_review.rst`: findings of the plan review and the run that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
