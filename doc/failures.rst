@@ -161,25 +161,59 @@ Extracted node capacitance
    section went from 73.7 and 85.7 um to 47.3 and 70.3 um of width, which puts both sections within 0.2% of
    each other at code 0.
 
+Common-mode loops with l = 3 um loads
+   With the CMC-controlled loads moved to the l = 3 um load finger for offset, the X loops fell to 35 to 37
+   degrees at tt and ss_cold in the ``cmfb`` bench, because their gates doubled the load on the CMC line.
+   Those loads went back to l = 2 um, which gives 58 to 61 degrees, and the output offset sigma stays well
+   under 5 mV.
+
+Command benches ran the schematic section
+   With ``espgmc_biquad1`` given a layout, the command benches still simulated its schematic, because their
+   ``cell`` lists did not name it, so sign-off left it out of their netlist and the harness included the
+   file from ``circuits/``. The response then read 2.1 dB off the Butterworth at tt with sections whose node
+   capacitance no longer matched. Every command bench now lists the drawn cell.
+
+Trim range against the extracted section
+   With both sections at equal node capacitance the trim missed at ss_cold (code 0 at 49.2 MHz, step 2.01%)
+   while code 31 at ff_hot had 1.5% to spare. The bank's bottom-plate wiring, 13 to 41 fF a bit in the first
+   drawing, stays on the node in series with the unit while a bit is off. That narrows the span and makes
+   the small bits light, so the carry steps grow (2.04% at the carry into bit 4 at ss_cold). The fixes were,
+   in order: the fixed MIM turned into gate oxide (a fixed part that moves with the passives narrows the span
+   at the fast corner), the degeneration unit 2.5% shorter to centre the range, the bank switches placed
+   under the drops of their bits with no spines on the bottom plates (bit 0 from 12 to 6 fF), and a 4.2 um
+   LSB unit. The ``trim`` bench then reads a largest step of 1.84% at ss_cold, code 0 at 50.42 MHz at
+   ss_cold and code 31 at 49.92 MHz at ff_hot.
+
+Dead operating point at a measurement temperature
+   In one ``response`` run at ff, 0 C, 1.62 V the filter measured at 1.4 MHz with -280 dB of gain, because
+   the operating point at the measurement temperature landed at zero bias current while the trim search at
+   27 C had run normally. The trimmed benches now check the bias at the measurement temperature as well and
+   fail when it is not running.
+
 Missed limits
 -------------
 
-The first release measures every corner but closes none of them, so no attempt at these rows has been
-recorded yet. Each row stays in ``signoff/pending`` with the figure of the whole sign-off run.
+dc_gain_fast_low_supply
+   -1.34 dB at ff, 85 C, 1.62 V against 0 +- 0.5 dB. The fixed loads take their gate from VBP at about
+   0.5 V of overdrive, so they leave saturation once the node is above VBP + |Vth| (0.89 V there) while the
+   node sits near VCM (0.95 V).
 
-hd3 at ss_cold
-   -38.8 dBc against -40 dBc. The unit transconductor alone gives -45.7 dBc at ss_cold in its testbench, so
-   the filter adds about 7 dB, most likely from the gate-oxide capacitors, which sit only about 0.3 V into
-   inversion at ss_cold, and from the tails at 0.26 V of Vds. Attempts: none yet.
+   1. Tracking bias and l = 3 um loads: the current at ff_hot fell from 1.68 to 1.33 of typical. -2.21 dB
+      became -1.33 dB.
+   2. Load current moved from the fixed loads to wider, shorter CMC-controlled loads, with an lvt follower
+      in the CMFB: -0.93 to -1.02 dB at the crossing, but ss_cold fell to -0.84 dB with its nodes 128 mV
+      low and the common-mode loop load grew. Not kept.
+   3. CMFB level shift shortened (l = 33 to 26 um), which lowers the node common mode by about 25 mV:
+      -1.34 dB, and the corner error at the same crossing met (8.9%). Kept. Lowering VCM by 40 to 120 mV in a
+      trial gave at best -1.24 dB, because the tails then lose headroom.
 
-trim_step at ss_cold
-   2.16% between codes 0 and 1 against 2%. The bank unit follows the MIM corner while the gate-oxide
-   capacitor does not, so the largest step grows by the MIM spread. Attempts: none yet.
+   The cause is the VBP reference, which biases the load finger at twice the overdrive of the plan's budget.
+   A wider load finger in the reference and in every load (three times wider gave -0.72 dB in a trial) is
+   the next step; it changes the node capacitance and needs the sections rebalanced.
 
-trim_reach_low at ff_hot
-   Code 31 reaches 51.4 MHz against 50 MHz. The unit Gm spreads more than the resistor, because 2/gm is a
-   third of 1/Gm and follows the bias current. Attempts: none yet.
-
-dc_gain_fast_low_supply and corner_frequency_fast_low_supply
-   -2.21 dB and 17.4% at ff, 85 C and 1.62 V. The degenerated PMOS loads leave saturation at this crossing.
-   Attempts: none yet.
+hd3_stretch
+   -45 to -47 dBc against the -50 dBc stretch. Trial copies showed that the gate-oxide capacitors, the tails,
+   the bank junctions and the buffer add nothing, and the second section dominates. Every transconductor
+   1.25 times wider, with its degeneration resistor 1.12 times longer to keep Gm, gave -55.7 dBc at tt and
+   -59.1 dBc at ss_cold for about 1.25 mW more. It was not kept, because it needs the node capacitance and
+   trim sized again.

@@ -116,14 +116,9 @@ def flatten(cells, top, path, binding, leaf):
     return found
 
 
-def replace_node(text, parent, select, index, new_net):
-    """Text with node `index` of exactly one instance in `parent` renamed.
-
-    `select(instance)` picks the instance. Returns the new text and the old net.
-    """
-    lines = text.splitlines()
+def _lines_in(lines, parent):
+    """(line number, instance) for every instance line inside `parent`."""
     inside = False
-    hits = []
     for number, raw in enumerate(lines):
         fields = raw.split()
         if fields and fields[0].lower() == ".subckt":
@@ -131,11 +126,22 @@ def replace_node(text, parent, select, index, new_net):
         elif fields and fields[0].lower() == ".ends":
             inside = False
         elif inside and fields and fields[0].lower().startswith("x"):
-            if number + 1 < len(lines) and lines[number + 1].lstrip().startswith("+"):
-                raise ValueError(f"cannot cut a continued line: {raw}")
-            instance = parse_instance(_COMMENT.sub("", " " + raw).strip())
-            if select(instance):
-                hits.append((number, instance))
+            yield number, parse_instance(_COMMENT.sub("", " " + raw).strip())
+
+
+def _rewrite(lines, number, instance):
+    if number + 1 < len(lines) and lines[number + 1].lstrip().startswith("+"):
+        raise ValueError(f"cannot cut a continued line: {lines[number]}")
+    lines[number] = instance.line()
+
+
+def replace_node(text, parent, select, index, new_net):
+    """Text with node `index` of exactly one instance in `parent` renamed.
+
+    `select(instance)` picks the instance. Returns the new text and the old net.
+    """
+    lines = text.splitlines()
+    hits = [(number, instance) for number, instance in _lines_in(lines, parent) if select(instance)]
     if len(hits) != 1:
         raise ValueError(f"{len(hits)} matching instances in {parent}, one needed")
     number, instance = hits[0]
@@ -143,7 +149,7 @@ def replace_node(text, parent, select, index, new_net):
         raise ValueError(f"{instance.name} has no node {index}")
     old = instance.nodes[index]
     instance.nodes[index] = new_net
-    lines[number] = instance.line()
+    _rewrite(lines, number, instance)
     return "\n".join(lines) + "\n", old
 
 
@@ -154,27 +160,17 @@ def replace_channel_terminals(text, parent, net, new_net):
     transistors that drive it; gates on the net stay on the old side.
     """
     lines = text.splitlines()
-    inside = False
     moved = 0
-    for number, raw in enumerate(lines):
-        fields = raw.split()
-        if fields and fields[0].lower() == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == parent.lower()
-        elif fields and fields[0].lower() == ".ends":
-            inside = False
-        elif inside and fields and fields[0].lower().startswith("x"):
-            instance = parse_instance(_COMMENT.sub("", " " + raw).strip())
-            if "fet" not in instance.cell.lower() or len(instance.nodes) != 4:
-                continue
-            hits = [index for index in (0, 2) if instance.nodes[index].lower() == net.lower()]
-            if not hits:
-                continue
-            if number + 1 < len(lines) and lines[number + 1].lstrip().startswith("+"):
-                raise ValueError(f"cannot cut a continued line: {raw}")
-            for index in hits:
-                instance.nodes[index] = new_net
-            lines[number] = instance.line()
-            moved += 1
+    for number, instance in list(_lines_in(lines, parent)):
+        if "fet" not in instance.cell.lower() or len(instance.nodes) != 4:
+            continue
+        hits = [index for index in (0, 2) if instance.nodes[index].lower() == net.lower()]
+        if not hits:
+            continue
+        for index in hits:
+            instance.nodes[index] = new_net
+        _rewrite(lines, number, instance)
+        moved += 1
     if moved == 0:
         raise ValueError(f"no transistor of {parent} drives {net}")
     return "\n".join(lines) + "\n"

@@ -67,26 +67,32 @@ class Canvas:
 
     # vertical stacks, each drawn over the whole box given
 
-    def via1(self, x1, y1, x2, y2):
-        self.box("met1", x1, y1, x2, y2)
-        self.box("met2", x1, y1, x2, y2)
-        self.cuts("via", VIA, VIA_SPACE, x1 + 85, y1 + 85, x2 - 85, y2 - 85)
+    STACKS = {
+        "mcon": ("li", "met1", MCON, MCON_SPACE, 60),
+        "via1": ("met1", "met2", VIA, VIA_SPACE, 85),
+        "via2": ("met2", "met3", VIA2, VIA2_SPACE, 85),
+        "via3": ("met3", "met4", VIA3, VIA3_SPACE, 90),
+    }
 
-    def via2(self, x1, y1, x2, y2):
-        self.box("met2", x1, y1, x2, y2)
-        self.box("met3", x1, y1, x2, y2)
-        self.cuts("via2", VIA2, VIA2_SPACE, x1 + 85, y1 + 85, x2 - 85, y2 - 85)
+    def stack(self, kind, x1, y1, x2, y2):
+        lower, upper, size, space, margin = self.STACKS[kind]
+        self.box(lower, x1, y1, x2, y2)
+        self.box(upper, x1, y1, x2, y2)
+        cut = {"via1": "via"}.get(kind, kind)
+        self.cuts(cut, size, space, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
 
-    def via3(self, x1, y1, x2, y2):
-        self.box("met3", x1, y1, x2, y2)
-        self.box("met4", x1, y1, x2, y2)
-        self.cuts("via3", VIA3, VIA3_SPACE, x1 + 90, y1 + 90, x2 - 90, y2 - 90)
+    def via1(self, *box):
+        self.stack("via1", *box)
 
-    def mcon(self, x1, y1, x2, y2):
+    def via2(self, *box):
+        self.stack("via2", *box)
+
+    def via3(self, *box):
+        self.stack("via3", *box)
+
+    def mcon(self, *box):
         """li to met1 over the box; the box is at least 0.29 um each way."""
-        self.box("li", x1, y1, x2, y2)
-        self.box("met1", x1, y1, x2, y2)
-        self.cuts("mcon", MCON, MCON_SPACE, x1 + 60, y1 + 60, x2 - 60, y2 - 60)
+        self.stack("mcon", *box)
 
 
 def column(canvas, x_centre, y1, y2, to_met1=True):
