@@ -16,6 +16,7 @@ space := $(subst ,, )
 CROSSINGS := crossings/espgmc_crossings.toml
 CROSSING_BENCHES := gm startup cmfb trim dc
 CROSSING_CORNERS := ss_hot_low ff_cold_low ff_hot_low ss_rc_low ff_rc_high
+CROSSING_JOBS ?= $(JOBS)
 
 .PHONY: all typical test pytest signoff venv plots layout layout-png crossings clean
 
@@ -58,7 +59,7 @@ layout-png: $(LAYOUT)
 crossings: $(PYTHON) $(LAYOUT)
 	@mkdir -p build/crossings
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) \
-		-j $(JOBS) --out build/crossings/run | tee build/crossings/figures.txt
+		-j $(CROSSING_JOBS) --out build/crossings/run | tee build/crossings/figures.txt
 
 plots: $(PYTHON)
 	$(PYTHON) -m espgmc.plots doc/plots
