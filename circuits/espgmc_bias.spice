@@ -94,7 +94,7 @@ xoc om om VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xod VCM om VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wake timer
-xrd on td VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ about 80 kohm, with xcd 50 ns at tt
+xrd on td VSS sky130_fd_pr__res_high_po w=0.35 l=130 $ about 130 kohm, with xcd 80 ns at tt; the l = 3 um tails and loads load the lines more
 xcd td VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
 xtd td PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets xcd in under 1 ns
 xtn tdn td VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -156,3 +156,114 @@ A second reading of the plan raised four cases. Each was run on the shortest ben
        whole run the DC gain reads -2.21 dB, the corner error 17.4% at 85 C and HD3 -44.6 dBc. The case is kept as three rows of the project
        configuration (``dc_gain_fast_low_supply``, ``corner_frequency_fast_low_supply``,
        ``hd3_fast_low_supply``); the first two are missed and pending.
+
+Review of the first release
+---------------------------
+
+The first release was reviewed by reading its netlists, benches and run folders, by short probe runs on a
+copy of the project, and by a further reading of the amended plan. The table gives each finding, its fix
+and the figure of this release. Figures named "whole run" come from ``signoff run signoff/espgmc.toml -j 6``
+and ``signoff run signoff/espgmc_biquad1.toml -j 3`` on the circuits of this release, with the first section
+extracted and the rest schematic. Block figures name their own bench runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure
+   * - 18
+     - Gm of the unit cell did not track the resistor: Gm R moved by -7.3% and +8.2% at ss_cold and ff_hot,
+       because the multiplier core ran at another length and current density than the pairs.
+     - blocker
+     - Multiplier core of pair fingers (K = 12) with cascoded drains, resistor of degeneration units, every
+       current a mirror of the core.
+     - ``gm_tracking`` 0.6109 to 0.6170 against 0.6073 to 0.6196 (whole run); -0.75% and +0.55% at the crossings. ``trim_step``, ``trim_reach_high`` and ``trim_reach_low`` 1.83% at ss_cold, 50.39 MHz at ss_cold and 49.92 MHz at ff_hot (whole run).
+   * - 19
+     - The kit's ``res_high_po`` was taken as noiseless, so ``.noise`` would leave out every resistor.
+     - major
+     - Checked instead: the combined models that sign-off loads give the resistor its thermal noise (the
+       ``isnoisy=0`` of the reference model is not in them). The noise bench asks the simulator, resistor by
+       resistor, and injects thermal noise only for a silent one. A unit test holds one kit resistor to
+       sqrt(4kTR B) within 2% at 0 and 85 C.
+     - ``noise`` 297 uV at tt after the bench learned the kit wrapper of a standard-width resistor (``signoff sim signoff/espgmc.toml noise --corner tt``); the whole run stopped on that wrapper, see the failure notes; 66 kit resistors found and none silent at every corner.
+   * - 20
+     - HD3 at ss_cold -38.8 dBc against -40 dBc.
+     - blocker
+     - Shares measured first: gate-oxide capacitors, tails, bank junctions and buffer load add nothing, the
+       second section dominates. The tracking bias holds I R at 0.92 of typical.
+     - ``hd3`` -45.4 dBc at ss_cold, -47.4 dBc at worst elsewhere (whole run). Stretch missed and listed.
+   * - 21
+     - Loads out of saturation at ff, 85 C, 1.62 V: DC gain -2.21 dB, corner error 17.4%.
+     - blocker
+     - Tracking bias, l = 3 um loads, CMFB level shift lowered.
+     - ``corner_frequency_fast_low_supply`` 8.38% at 85 C, met. ``dc_gain_fast_low_supply`` -1.43 dB, missed and
+       pending with three attempts in the failure notes.
+   * - 22
+     - Only one of five feedback loops had a stability run, and it used an ideal node load.
+     - major
+     - ``cmfb`` became a command bench that cuts every CMFB output and the VCM replica gate in the whole
+       filter, at codes 0 and 31.
+     - ``cmfb_stability`` 71.5 to 87.8 degrees over the four loops and three corners (whole run); ``vcm_stability`` 79.6 to 80.0 degrees.
+   * - 23
+     - Offset sigma 4.45 mV against 5 mV with a 30-sample estimate.
+     - major
+     - Tails and fixed loads at l = 3 um and the same W/L.
+     - ``offset`` and ``offset_trimmed`` 2.56 mV at both codes (whole run).
+   * - 24
+     - Q of the first section moved by 7% between ss_cold and ff_hot.
+     - major
+     - Q measured at the trimmed code with the whole second section on Y1; no lead network was needed.
+     - ``section_peaking`` on the extracted section 2.69 to 2.84 dB, worst at ss_cold (analog whole run).
+   * - 25
+     - Cells inside the drawn section carried ideal elements, which LVS refuses.
+     - major
+     - No ideal element in ``espgmc_biquad1`` or its leaf cells; the bank's bottom plates are ports.
+     - ``lvs`` of ``signoff/espgmc_biquad1.toml``, passed.
+   * - 26
+     - An edge-coupled start-up gets no edge when the supply ramps with EN high.
+     - minor
+     - Kept as a second ``startup`` case, a 10 us ramp.
+     - ``bias_startup`` 0 ns from the ramp and at most 77 ns from an enable edge (whole run).
+   * - 27
+     - A simulator log was committed.
+     - minor
+     - Removed and ignored.
+     - The repository.
+   * - 28
+     - Power-down current 5.1 uA at ff_hot against the 2 uA stretch.
+     - minor
+     - Standard-threshold switches in series with the leaking lvt boost sources.
+     - ``powerdown_stretch`` 0.88 uA at ff_hot, met.
+   * - 29
+     - The gate oxide moves with the MOS corner, so the extremes of the corner frequency are the crossings of
+       transistors against passives.
+     - major
+     - Reach checked at both crossings in the crossing runs; the fixed MIM turned into gate oxide, a 3.9 um
+       unit, a 4.2 um LSB and short bottom-plate wiring.
+     - Crossing runs below the trim rows: code 31 at 48.99 MHz with slow devices and low passives, code 0 at 52.61 MHz with fast devices and high passives, largest step 1.91%.
+   * - 30
+     - The reference's mismatch is a global corner error, and a small multiplier mirror would scatter it by
+       about 3.5%.
+     - major
+     - Degenerated LF mirrors in the multiplier and the VBN and VBB sources, degeneration units at
+       w = 4 um.
+     - ``gm_reference_sigma`` 0.32% (30 samples, the cell's own mismatch included).
+   * - 31
+     - The ``section`` bench left Y1 without its next stage.
+     - major
+     - The section is trimmed and measured inside the whole filter, so the schematic second section loads Y1.
+     - ``section_peaking`` as above.
+   * - 32
+     - Lumping the bank's bottom-plate estimates on the nodes gets their code dependence wrong.
+     - minor
+     - Estimates on the bank ports of the second section, taken from the first section's extraction.
+     - ``trim`` and ``response`` as above.
+   * - 33
+     - The weak-inversion constants were off by the slope factor.
+     - minor
+     - K chosen from a simulated sweep of Gm R.
+     - ``gm`` bench.

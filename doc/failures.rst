@@ -190,6 +190,19 @@ Dead operating point at a measurement temperature
    27 C had run normally. The trimmed benches now check the bias at the measurement temperature as well and
    fail when it is not running.
 
+Slow wake at ss_cold
+   The whole run read 9.9% at 200 ns after enable at ss_cold (the first release read 0.14%). The l = 3 um
+   tails and loads put 2.25 times the gate area on VBN and VBP, and the wake boost ended before the lines
+   settled, so the output stayed at zero for 120 ns. Twice the boost current made it worse (5.2%) by
+   overshooting the lines. The boost timer resistor went from l = 80 to 130 um, which holds the boost about
+   80 ns at tt.
+
+Standard-width resistor in the extraction
+   Magic extracts the w = 0.35 um level-shift resistor of the CMFB as the kit's ``res_high_po_0p35``, a
+   wrapper around ``res_high_po``. The noise bench did not know the wrapper and stopped because the simulator
+   held two more resistors than the netlist. The bench now finds the wrappers of the standard widths and
+   checks their inner element.
+
 Missed limits
 -------------
 
@@ -217,3 +230,15 @@ hd3_stretch
    1.25 times wider, with its degeneration resistor 1.12 times longer to keep Gm, gave -55.7 dBc at tt and
    -59.1 dBc at ss_cold for about 1.25 mW more. It was not kept, because it needs the node capacitance and
    trim sized again.
+
+response_corners
+   1.56 dB at ss_cold and 1.04 dB at ff_hot against the project's 1 dB, 0.35 dB at tt (whole run). There the
+   trim lands on code 0 and code 31, where the node balance and the integrators' excess phase move Q.
+
+   1. Trim unit and node capacitors sized with the second section's estimates: 1.016 and 1.025 dB, with the
+      first section's schematic a few percent faster than the second.
+   2. Both sections at equal node capacitance against the first section's extraction, within 0.7% at codes
+      0 and 31: 1.56 and 1.04 dB.
+
+   A third attempt, a lead resistor in series with part of each integrating capacitance so that Q follows
+   1/Gm, is not made yet.

@@ -15,6 +15,7 @@ from . import netlist
 from .session import SpiceError
 
 KIT_RESISTOR = "sky130_fd_pr__res_high_po"
+WIDTH_VARIANTS = {"_0p35": "0.35", "_0p69": "0.69", "_1p41": "1.41", "_2p85": "2.85", "_5p73": "5.73"}
 BOLTZMANN = 1.380649e-23
 TWIN_VOLTS = 1.0
 
@@ -29,7 +30,12 @@ def kit_instances(deck, library):
             if name in cells:
                 raise ValueError(f"subcircuit {name} is defined twice")
             cells[name] = cell
-    return netlist.flatten(cells, netlist.top_level(deck), "", [], KIT_RESISTOR)
+    found = netlist.flatten(cells, netlist.top_level(deck), "", [], KIT_RESISTOR)
+    # extraction names a resistor of a standard width by the kit's wrapper, whose element is x0
+    for suffix, width in WIDTH_VARIANTS.items():
+        for path, nodes, params in netlist.flatten(cells, netlist.top_level(deck), "", [], KIT_RESISTOR + suffix):
+            found.append((f"{path}.x0", nodes, {**params, "w": width}))
+    return found
 
 
 def geometry(params):

@@ -115,3 +115,9 @@ def test_instances_are_found_through_the_hierarchy():
     assert [path for path, _, _ in found] == ["xtop.xp1.xr1", "xtop.xp2.xr1", "xalone"]
     assert found[1][1] == ["xtop.xp2.inner", "0", "0"]
     assert np.all([params["l"] in ("20", "8.5") for _, _, params in found])
+
+
+def test_standard_width_wrapper_is_found_at_its_element():
+    deck = "t\nxgate n1 0 0 sky130_fd_pr__res_high_po_0p35 l=33\n.end\n"
+    found = resnoise.kit_instances(deck, [])
+    assert found == [("xgate.x0", ["n1", "0", "0"], {"l": "33", "w": "0.35"})]
