@@ -76,11 +76,12 @@ Notes on that run:
   extraction. With the bench mended, `signoff sim signoff/espgmc.toml noise --corner tt` reads 297 uV.
 - The wake row missed at ss_cold (9.9%), because the wake boost ended before the more heavily loaded bias
   lines settled. With the longer boost, `signoff sim signoff/espgmc.toml wake --corner tt,ss_cold,ff_hot`
-  reads the figures given in the issue note of this release.
+  reads 0.034%, 1.31% and 0.017% at tt, ss_cold and ff_hot.
 - The boost timer and the noise bench changed after the run, so the CI run of this
   release is the first whole run on exactly these circuits.
 
-Main curves at the end of the same run (`make plots`):
+Main curves of the same models run (`make plots`). The wake-up plot shows the ss_cold enable with the
+short boost of that run, which settles only after about 250 ns.
 
 | Trimmed response at tt | Corner frequency against trim code at 27 C | Wake-up with 200 mV held |
 |---|---|---|
@@ -102,7 +103,7 @@ Blocks
 
 | Cell | File | Contents |
 |---|---|---|
-| `espgmc_gm` | `circuits/espgmc_gm.spice` | unit transconductor, 388 uS at tt: degenerated `nfet_01v8` pair, split tails, NMOS cascodes, degenerated `pfet_01v8_lvt` loads with a CMFB-controlled part |
+| `espgmc_gm` | `circuits/espgmc_gm.spice` | unit transconductor, 398 uS at tt: degenerated `nfet_01v8` pair, split tails, NMOS cascodes, degenerated `pfet_01v8_lvt` loads with a CMFB-controlled part |
 | `espgmc_gmq1`, `espgmc_gmq2` | `circuits/espgmc_gmq1.spice`, `circuits/espgmc_gmq2.spice` | damping transconductors, the unit cell scaled to 0.765 and 1.848 |
 | `espgmc_cmfb` | `circuits/espgmc_cmfb.spice` | continuous-time common-mode feedback of one node pair, clamps the pair to VSS and CMC to VDD in power-down |
 | `espgmc_trim` | `circuits/espgmc_trim.spice` | 5-bit binary bank of `cap_mim_m3_1` units (3.9 um square, the LSB 4.2 um) switched to VSS, both sides, bottom plates brought out as ports |
