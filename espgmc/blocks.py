@@ -1,0 +1,465 @@
+"""Block benches that give the model its parameters at one corner.
+
+Each bench loads its circuit once through the sign-off header and netlist and
+measures at 27 C and at the corner temperature in the same session.
+"""
+
+import ctypes
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import benches, measure, model
+from . import netlist as netlist_text
+from .session import Session, SpiceError
+
+# sweeps
+GM_SWEEP = "ac dec 20 1e6 200e6"
+NODE_HZ = 50e6
+NODE_SWEEP = f"ac lin 1 {NODE_HZ:g} {NODE_HZ:g}"
+BUFFER_SWEEP = "ac dec 20 1e6 1e9"
+SHORT_F = 1e-6
+OPEN_F = 1e-18
+
+# node states: code 0, then each bit alone
+STATES = [0] + [1 << bit for bit in range(5)]
+SECTIONS = {1: "espgmc_biquad1", 2: "espgmc_biquad2"}
+TOP_CELL = "espgmc"
+NODES = {"x": ("XP", "XN"), "y": ("OUTP", "OUTN")}
+
+RESISTOR_CURRENT = 50e-6
+
+
+def _includes(header, netlist):
+    lines = [f".include {header}", f".include {netlist}"]
+    return lines + [f".include {level}" for level in benches.levels(netlist)]
+
+
+def _bias_lines(vdd):
+    return [
+        f"vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        f"ven en 0 {vdd}",
+        "xbias en vbn vbc vbp vcm vbb pd vdd vss espgmc_bias",
+        # line loads of the filter
+        "xlbn1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=600 l=2 ad=174 as=174 pd=1200.58 ps=1200.58",
+        "xlbn2 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=600 l=2 ad=174 as=174 pd=1200.58 ps=1200.58",
+        "xlbc1 vss vbc vss vss sky130_fd_pr__nfet_01v8 w=700 l=0.5 ad=203 as=203 pd=1400.58 ps=1400.58",
+        "xlbc2 vss vbc vss vss sky130_fd_pr__nfet_01v8 w=700 l=0.5 ad=203 as=203 pd=1400.58 ps=1400.58",
+        "xlbp1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=525 l=2 ad=152.25 as=152.25 pd=1050.58 ps=1050.58",
+        "xlbp2 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=525 l=2 ad=152.25 as=152.25 pd=1050.58 ps=1050.58",
+        "xlbb vss vbb vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58",
+        # common mode copy for inputs and held outputs
+        "ecm cm 0 vcm 0 1",
+    ]
+
+
+def _check_bias(spice, vdd, prefix=""):
+    vbn = spice.vector(f"v({prefix}vbn)").real[-1]
+    if not 0.3 < vbn < vdd - 0.3:
+        raise SpiceError(f"bias is not running: VBN = {vbn:.3f} V")
+
+
+def _at(spice, temp):
+    spice.temperature(temp)
+    reported = spice.analysis("op")
+    if abs(reported - temp) > 1e-6:
+        raise SpiceError(f"operating point ran at {reported} C, not {temp} C")
+
+
+# transconductor
+
+# cell name, instance, input common mode
+GM_CELLS = [
+    ("espgmc_gm", "gin", "source"),
+    ("espgmc_gm", "gm", "vcm"),
+    ("espgmc_gmq1", "gq1", "vcm"),
+    ("espgmc_gmq2", "gq2", "vcm"),
+]
+
+
+def gm_deck(header, netlist, vdd):
+    lines = ["espgmc transconductor block bench", *_includes(header, netlist), *_bias_lines(vdd)]
+    for cell, name, common in GM_CELLS:
+        if common == "source":
+            # first section input, 200 ohm per side at 1.0 V
+            lines += [f"vsp_{name} sp_{name} 0 dc 1.0 ac 0.5",
+                      f"vsn_{name} sn_{name} 0 dc 1.0 ac -0.5",
+                      f"rsp_{name} sp_{name} ip_{name} 200",
+                      f"rsn_{name} sn_{name} in_{name} 200"]
+        else:
+            lines += [f"vsp_{name} ip_{name} cm dc 0 ac 0.5",
+                      f"vsn_{name} in_{name} cm dc 0 ac -0.5"]
+        # outputs held at vcm, cmc on the fixed load line
+        lines += [f"x{name} ip_{name} in_{name} op_{name} on_{name} vbp vbn vbc vbp vdd vss {cell}",
+                  f"vop_{name} op_{name} cm 0",
+                  f"von_{name} on_{name} cm 0"]
+
+    # degeneration resistor copy, sixteen units in four strings of four
+    lines.append(f"ir 0 rtop {RESISTOR_CURRENT:g}")
+    for string in range(4):
+        nets = ["rtop"] + [f"r{string}_{unit}" for unit in range(1, 4)] + ["vss"]
+        for unit in range(4):
+            lines.append(f"xr{string}_{unit} {nets[unit]} {nets[unit + 1]} vss "
+                         "sky130_fd_pr__res_high_po w=4 l=17.7")
+    lines.append(".end")
+    return "\n".join(lines)
+
+
+def fit_gm(freq, gm):
+    """Low-frequency Gm, excess delay and magnitude rise of a measured transconductance.
+
+    Delay and rise are least-squares fits over 20 to 100 MHz.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gm = np.asarray(gm, dtype=complex)
+    if freq.size != gm.size or freq.size < 3 or not np.all(np.isfinite(gm)):
+        raise ValueError("transconductance sweep is empty, short or not finite")
+    if freq[0] > 1.5e6 or freq[-1] < 100e6:
+        raise ValueError(f"transconductance sweep spans {freq[0]:.3g} to {freq[-1]:.3g} Hz")
+    low = gm[0]
+    if low.real <= 0:
+        raise ValueError(f"transconductance at {freq[0]:.3g} Hz is {low:.4g} S, not positive")
+    band = (freq >= 20e6) & (freq <= 100e6)
+    omega = 2 * np.pi * freq[band]
+    phase = np.unwrap(np.angle(gm))[band]
+    delay = float(-np.sum(phase * omega) / np.sum(omega ** 2))
+    rise = float(np.sum((np.abs(gm[band]) / abs(low) - 1) * omega ** 2) / np.sum(omega ** 4))
+    return {"gm": float(abs(low)), "delay_s": delay, "rise_s2": rise}
+
+
+def run_gm(spice, header, netlist, vdd, temps):
+    spice.load(gm_deck(header, netlist, vdd))
+    results = {}
+    for temp in temps:
+        _at(spice, temp)
+        _check_bias(spice, vdd)
+        resistor = spice.vector("v(rtop)").real[-1] / RESISTOR_CURRENT
+        vcm = spice.vector("v(vcm)").real[-1]
+        reported = spice.analysis(GM_SWEEP)
+        if abs(reported - temp) > 1e-6:
+            raise SpiceError(f"transconductor sweep ran at {reported} C")
+        freq = spice.vector("frequency").real
+        cells = {}
+        for cell, name, _ in GM_CELLS:
+            drive = spice.vector(f"v(ip_{name})") - spice.vector(f"v(in_{name})")
+            current = (spice.vector(f"vop_{name}#branch") - spice.vector(f"von_{name}#branch")) / 2
+            cells[name] = fit_gm(freq, current / drive)
+        results[temp] = {"resistor_ohm": resistor, "vcm_v": vcm, "cells": cells,
+                         "gm_r": cells["gm"]["gm"] * resistor}
+    return results
+
+
+# node admittance
+
+def node_lines(section):
+    """Bench elements of one section: a shorting capacitor and a test current on each node pair."""
+    lines = []
+    for node, (plus, minus) in NODES.items():
+        lines.append(f"cshort{node} {plus} {minus} {OPEN_F:g}")
+        # into the positive node, out of the negative one
+        lines.append(f"itest{node} {minus} {plus} dc 0 ac 0")
+    return lines
+
+
+def insert_lines(text, cell, lines):
+    """Text with `lines` added at the end of the body of `cell`."""
+    rows = text.splitlines()
+    inside = False
+    for number, row in enumerate(rows):
+        fields = row.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == cell.lower()
+        elif inside and fields and fields[0].lower() == ".ends":
+            return "\n".join(rows[:number] + lines + rows[number:]) + "\n"
+    raise ValueError(f"no .subckt {cell} with an .ends in the text")
+
+
+def node_deck(header, netlist, vdd):
+    """The trimmed-bench harness with both sections carrying their bench elements.
+
+    Returns the deck and, by section, the instance path and the top-level names of
+    its node pairs.
+    """
+    paths = [str(netlist)] + [str(level) for level in benches.levels(netlist)]
+    texts = {}
+    for path in paths:
+        try:
+            texts[path] = Path(path).read_text()
+        except OSError as failure:
+            raise SpiceError(f"cannot read {path}: {failure}") from None
+    top = netlist_text.parse(texts[_holder(texts, TOP_CELL)])[TOP_CELL]
+    binding = [f"xdut.{port}".lower() for port in top.ports]
+    places = {}
+    for section, cell in SECTIONS.items():
+        holder = _holder(texts, cell)
+        instances = [inst for inst in top.instances if inst.cell.lower() == cell]
+        if len(instances) != 1:
+            raise ValueError(f"{len(instances)} instances of {cell} in {TOP_CELL}, one needed")
+        path = f"xdut.{instances[0].name}".lower()
+        nodes = [netlist_text.hierarchical("xdut", top, net, binding) for net in instances[0].nodes]
+        subckt = netlist_text.parse(texts[holder])[cell]
+        places[section] = {
+            "path": path,
+            "nodes": {node: [netlist_text.hierarchical(path, subckt, net, nodes) for net in pair]
+                      for node, pair in NODES.items()},
+        }
+        texts[holder] = insert_lines(texts[holder], cell, node_lines(section))
+
+    body = []
+    for line in benches.harness(header, netlist, vdd).splitlines():
+        path = line[len(".include "):] if line.startswith(".include ") else None
+        body.append(texts[path] if path in texts else line)
+    return "\n".join(body), places
+
+
+def _holder(texts, cell):
+    found = [path for path, text in texts.items() if f".subckt {cell} " in text.lower()]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} netlists hold .subckt {cell}, one needed")
+    return found[0]
+
+
+def node_admittance(spice, places, node):
+    """Differential admittance of every section's `node` with the other node shorted."""
+    other = "y" if node == "x" else "x"
+    for section in SECTIONS:
+        path = places[section]["path"]
+        spice.command(f"alter @c.{path}.cshort{other}[capacitance]={SHORT_F:g}")
+        spice.command(f"alter @c.{path}.cshort{node}[capacitance]={OPEN_F:g}")
+        spice.command(f"alter @i.{path}.itest{node}[acmag]=1")
+        spice.command(f"alter @i.{path}.itest{other}[acmag]=0")
+    temp = spice.analysis(NODE_SWEEP)
+    freq = spice.vector("frequency").real[0]
+    found = {}
+    for section in SECTIONS:
+        plus, minus = places[section]["nodes"][node]
+        volts = spice.vector(f"v({plus})")[0] - spice.vector(f"v({minus})")[0]
+        if volts == 0:
+            raise SpiceError(f"no response on {node}{section}")
+        found[f"{node}{section}"] = 1 / volts
+    return temp, freq, found
+
+
+def node_voltages(spice):
+    """Every circuit node of the current operating-point plot, by name."""
+    spice.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+    spice.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+    names = spice.lib.ngSpice_AllVecs(spice.lib.ngSpice_CurPlot())
+    voltages = {}
+    index = 0
+    while names[index]:
+        name = names[index].decode()
+        # branch currents and device-internal nodes cannot take a nodeset
+        if "#" not in name:
+            voltages[name] = float(spice.vector(name).real[0])
+        index += 1
+    if not voltages:
+        raise SpiceError("the operating point holds no node voltage")
+    return voltages
+
+
+def run_nodes(spice, header, netlist, vdd, temps):
+    deck, places = node_deck(header, netlist, vdd)
+    spice.load(deck)
+
+    # Reload with the first operating point as nodesets. Without them every analysis
+    # steps gmin from scratch (about 7 s on the whole filter); the nodesets only seed
+    # Newton and are released before convergence.
+    spice.temperature(benches.TRIM_TEMP)
+    spice.analysis("op")
+    _check_bias(spice, vdd, "xdut.")
+    seeds = [f".nodeset v({name})={value:.6g}" for name, value in node_voltages(spice).items()]
+    spice.load(deck.rsplit(".end", 1)[0] + "\n".join(seeds) + "\n.end")
+    results = {}
+    for temp in temps:
+        spice.temperature(temp)
+        per_state = {}
+        for state in STATES:
+            for bit in range(5):
+                level = vdd if (state >> bit) & 1 else 0.0
+                spice.command(f"alter vt{bit} dc={level:g}")
+            _at(spice, temp)
+            _check_bias(spice, vdd, "xdut.")
+            admittance = {}
+            for node in NODES:
+                reported, freq, found = node_admittance(spice, places, node)
+                if abs(reported - temp) > 1e-6:
+                    raise SpiceError(f"node sweep ran at {reported} C")
+                admittance.update(found)
+            omega = 2 * np.pi * freq
+            per_state[state] = {name: {"c": value.imag / omega, "g": value.real}
+                                for name, value in admittance.items()}
+        results[temp] = per_state
+    return results
+
+
+def node_parameters(per_state):
+    """Fixed part and the on-state addition of every bit, for C and G of each node."""
+    nodes = {}
+    for name in per_state[0]:
+        base = per_state[0][name]
+        nodes[name] = {
+            "c_fixed": base["c"],
+            "g_fixed": base["g"],
+            "c_bits": [per_state[1 << bit][name]["c"] - base["c"] for bit in range(5)],
+            "g_bits": [per_state[1 << bit][name]["g"] - base["g"] for bit in range(5)],
+        }
+    return nodes
+
+
+# buffer
+
+def buffer_deck(header, netlist, vdd):
+    return "\n".join([
+        "espgmc buffer block bench",
+        *_includes(header, netlist),
+        *_bias_lines(vdd),
+        # driven at the second section's output common mode
+        "vbp_in bin_p cm dc 0 ac 0.5",
+        "vbn_in bin_n cm dc 0 ac -0.5",
+        "xbuffer bin_p bin_n outp outn vbb vdd vss espgmc_buffer",
+        # limiting amplifier input
+        "clp outp vss 150f",
+        "cln outn vss 150f",
+        ".end",
+    ])
+
+
+def fit_buffer(freq, gain):
+    """Low-frequency gain and pole of the follower from its complex gain."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.size < 3 or freq.size != gain.size or not np.all(np.isfinite(gain)):
+        raise ValueError("buffer sweep is empty, short or not finite")
+    low = gain[0]
+    if not 0.5 < low.real < 1.5:
+        raise ValueError(f"buffer gain at {freq[0]:.3g} Hz is {low:.4g}")
+    band = (freq >= 20e6) & (freq <= 200e6)
+    if not np.any(band):
+        raise ValueError("buffer sweep misses 20 to 200 MHz")
+    # tan(phase) = -f/fp for one pole
+    slope = -np.tan(np.angle(gain[band] / low))
+    inverse = float(np.sum(slope * freq[band]) / np.sum(freq[band] ** 2))
+    pole = math.inf if inverse <= 0 else 1 / inverse
+    return {"gain": float(abs(low)), "pole_hz": pole}
+
+
+def run_buffer(spice, header, netlist, vdd, temps):
+    spice.load(buffer_deck(header, netlist, vdd))
+    results = {}
+    for temp in temps:
+        _at(spice, temp)
+        _check_bias(spice, vdd)
+        reported = spice.analysis(BUFFER_SWEEP)
+        if abs(reported - temp) > 1e-6:
+            raise SpiceError(f"buffer sweep ran at {reported} C")
+        freq = spice.vector("frequency").real
+        gain = ((spice.vector("v(outp)") - spice.vector("v(outn)"))
+                / (spice.vector("v(bin_p)") - spice.vector("v(bin_n)")))
+        results[temp] = fit_buffer(freq, gain)
+    return results
+
+
+# model from the block benches
+
+def _transconductance(fit):
+    return model.Transconductance(fit["gm"], fit["delay_s"], fit["rise_s2"])
+
+
+def build_model(gm, nodes, buffer):
+    """Model at one temperature from that temperature's block results."""
+    cells = gm["cells"]
+    unit = _transconductance(cells["gm"])
+    node = node_parameters(nodes)
+
+    def section(index, first):
+        return model.Section(first, unit, unit,
+                             model.Node(**node[f"x{index}"]), model.Node(**node[f"y{index}"]))
+
+    pole = 0.0 if math.isinf(buffer["pole_hz"]) else 1 / (2 * np.pi * buffer["pole_hz"])
+    return model.Filter((section(1, _transconductance(cells["gin"])), section(2, unit)),
+                        model.Buffer(buffer["gain"], pole))
+
+
+def run_model():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        raise SystemExit(f"sign-off variable {missing} is not set")
+    temps = sorted({benches.TRIM_TEMP, temp})
+
+    # block benches
+    spice = Session()
+    gm = run_gm(spice, header, netlist, vdd, temps)
+    nodes = run_nodes(spice, header, netlist, vdd, temps)
+    buffer = run_buffer(spice, header, netlist, vdd, temps)
+    models = {t: build_model(gm[t], nodes[t], buffer[t]) for t in temps}
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        data = {f"{t:g}": model.to_dict(models[t]) for t in temps}
+        Path(folder, "model.json").write_text(json.dumps({"vdd": vdd, "temperatures": data}, indent=1))
+
+    # transistors
+    filt = benches.Filter()
+    code, _ = benches.trim_search(filt)
+    measure_temp, freq, gain = filt.response()
+    transistor_fc = measure.corner_frequency(freq, gain)
+
+    # model at the same code and temperature
+    if abs(measure_temp - temp) > 1e-6:
+        raise SpiceError(f"transistors measured at {measure_temp} C, not {temp} C")
+    trimmed = models[benches.TRIM_TEMP]
+    model_fc = model.corner_frequency(models[temp], code)
+    sweep = model.trim_figures(trimmed)
+    figures = {
+        "fc_error_pct": abs(model_fc / transistor_fc - 1) * 100,
+        "code_difference": sweep["code"] - code,
+        "trim_code": code,
+        "trim_temp_c": benches.TRIM_TEMP,
+        "measure_temp_c": measure_temp,
+        "model_fc_mhz": model_fc / 1e6,
+        "transistor_fc_mhz": transistor_fc / 1e6,
+        "step_max_pct": sweep["step_max_pct"],
+        "fc_code0_mhz": sweep["fc_code0_mhz"],
+        "fc_code31_mhz": sweep["fc_code31_mhz"],
+    }
+
+    # block figures at the measurement temperature
+    cells = gm[temp]["cells"]
+    figures["gm_us"] = 1e6 * cells["gm"]["gm"]
+    figures["gm_r"] = gm[temp]["gm_r"]
+    figures["gm_delay_ps"] = 1e12 * cells["gm"]["delay_s"]
+    figures["gmq1_ratio"] = cells["gq1"]["gm"] / cells["gm"]["gm"]
+    figures["gmq2_ratio"] = cells["gq2"]["gm"] / cells["gm"]["gm"]
+    figures["buffer_pole_mhz"] = buffer[temp]["pole_hz"] / 1e6
+    for index, section in enumerate(models[temp].sections, start=1):
+        figures[f"c_x{index}_code0_ff"] = 2e15 * section.x.capacitance(0)
+        figures[f"c_y{index}_code0_ff"] = 2e15 * section.y.capacitance(0)
+        figures[f"f0_section{index}_mhz"] = section.omega0(code) / (2e6 * np.pi)
+        figures[f"q_section{index}"] = section.q(code)
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv != ["model"]:
+        raise SystemExit("usage: python3 -m espgmc.blocks model")
+    try:
+        figures = run_model()
+    except (SpiceError, ValueError) as failure:
+        print(f"model failed: {failure}", file=sys.stderr)
+        return 1
+    benches.report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
