@@ -10,6 +10,7 @@ current per volt of differential node voltage, so a section obeys
 and H = Gm1 Gm2 / (Yx Yy + Gm2 Gm3), with omega0 = Gm / sqrt(Cx Cy).
 """
 
+import json
 import math
 from dataclasses import dataclass, fields
 
@@ -215,3 +216,18 @@ def to_dict(model):
                      for section in model.sections],
         "buffer": plain(model.buffer),
     }
+
+
+def load(path):
+    """Models by temperature from the JSON that the model bench writes."""
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except OSError as failure:
+        raise ValueError(f"cannot read {path}: {failure}") from None
+    except json.JSONDecodeError as failure:
+        raise ValueError(f"{path} is not JSON: {failure}") from None
+    temperatures = _field(data, "temperatures", str(path))
+    if not isinstance(temperatures, dict) or not temperatures:
+        raise ValueError(f"{path} holds no temperature")
+    return {_number(temp, "temperature"): from_dict(item) for temp, item in temperatures.items()}

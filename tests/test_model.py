@@ -1,11 +1,14 @@
 import copy
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from espgmc import measure, model
 
+CASES = Path(__file__).parent / "cases"
 GM = 400e-6
 FC = 50e6
 Q1 = 1.3066
@@ -123,3 +126,18 @@ def test_short_bit_list_raises():
     data["sections"][0]["y"]["c_bits"] = [0.0] * 4
     with pytest.raises(ValueError, match="5 values"):
         model.from_dict(data)
+
+
+def test_saved_parameters_load_by_temperature(tmp_path):
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps({"temperatures": {"27": model.to_dict(ideal_filter()),
+                                                 "85": model.to_dict(ideal_filter(1.1))}}))
+    models = model.load(path)
+    assert sorted(models) == [27.0, 85.0]
+    assert model.corner_frequency(models[85.0], 0) == pytest.approx(FC / 1.1, rel=0.005)
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "empty.txt", "absent.json"])
+def test_unreadable_parameters_raise(name):
+    with pytest.raises(ValueError):
+        model.load(CASES / name)
