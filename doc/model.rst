@@ -116,3 +116,31 @@ The bench also prints the block figures at the corner temperature (``gm_us``, ``
 ``gm_delay_ps``, the damping ratios, the buffer pole, the code-0 capacitance per side of each node and
 each section's omega0 and first-order Q at the trimmed code). Any failed analysis, missing vector, bias
 that did not start or temperature that did not take effect stops the bench with a non-zero exit.
+
+Results
+-------
+
+First runs of ``signoff sim signoff/espgmc.toml model --corner CORNER``, with the first section extracted
+(capacitance only) and the rest from the schematic. The transistor figures are from the same runs.
+
++---------+------+--------------+-------------------+--------------+-----------------+------------------+
+| Corner  | Code | Model fc     | Transistor fc     | Error        | Code difference | Model step,      |
+|         |      | (MHz)        | (MHz)             | (%)          |                 | code 0, code 31  |
++=========+======+==============+===================+==============+=================+==================+
+| tt      | 12   | 49.95        | 50.015            | 0.13         | 0               | 1.75%, 58.88,    |
+|         |      |              |                   |              |                 | 40.14            |
++---------+------+--------------+-------------------+--------------+-----------------+------------------+
+| ss_cold | 0    | 51.684       | 51.161            | 1.02         | 1               | 1.90%, 50.46,    |
+|         |      |              |                   |              |                 | 32.60            |
++---------+------+--------------+-------------------+--------------+-----------------+------------------+
+| ff_hot  | 31   | 49.496       | 47.986            | 3.15         | 0               | 1.62%, 69.80,    |
+|         |      |              |                   |              |                 | 50.05            |
++---------+------+--------------+-------------------+--------------+-----------------+------------------+
+
+At 27 C the model agrees with the transistors within 0.25% at every corner. The error grows with the
+distance from 27 C because the transconductor bench holds its cells at VCM, while the common-mode loops
+leave the integrating nodes 50 to 65 mV below VCM at ss_cold and 75 to 85 mV above it at ff_hot. At
+ss_cold the bench's pair then sits nearer triode, and its excess delay reads 117 ps where a cell at the
+filter's node level gives 57 ps. At ff_hot the bench's Gm is too high, and the first section's DC gain
+reads 0.978 in the model against 1.008 in the filter. The transconductor bench must bias its cells at the
+common mode that a node of the filter settles to before ``model_agreement`` can be met at ff_hot.
