@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, resnoise
+from . import measure, resnoise, trim
 from .session import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,8 +79,8 @@ class Filter:
             level = self.vdd if (code >> bit) & 1 else 0.0
             self.spice.command(f"alter vt{bit} dc={level:g}")
 
-    def response(self):
-        temp = self.spice.analysis("ac dec 100 1e5 1e9")
+    def response(self, analysis="ac dec 100 1e5 1e9"):
+        temp = self.spice.analysis(analysis)
         freq = self.spice.vector("frequency").real
         gain = np.abs(self.spice.vector("v(outp)") - self.spice.vector("v(outn)"))
         return temp, freq, gain
@@ -94,23 +94,53 @@ class Filter:
             raise SpiceError(f"bias is not running: VBN = {vbn:.3f} V")
 
 
-def trim_search(filt):
-    """AC of every code at 27 C; returns the code nearest 50 MHz and fc by code."""
+def at_trim_temperature(filt):
     filt.spice.temperature(TRIM_TEMP)
     filt.check_bias()
-    fc_by_code = []
-    for code in CODES:
-        filt.set_code(code)
-        temp, freq, gain = filt.response()
-        if abs(temp - TRIM_TEMP) > 1e-6:
-            raise SpiceError(f"trim search ran at {temp} C")
-        fc_by_code.append(measure.corner_frequency(freq, gain))
-    code = measure.nearest_code(fc_by_code, TARGET_HZ)
+
+
+def checked_trim_temperature(temp):
+    if abs(temp - TRIM_TEMP) > 1e-6:
+        raise SpiceError(f"trim ran at {temp} C")
+
+
+def _corner(filt, code, analysis="ac dec 100 1e5 1e9"):
+    filt.set_code(code)
+    temp, freq, gain = filt.response(analysis)
+    checked_trim_temperature(temp)
+    return measure.corner_frequency(freq, gain)
+
+
+def tone_gains(filt, code):
+    """Differential gains at the two test tones, from an AC at exactly those frequencies."""
+    filt.set_code(code)
+    checked_trim_temperature(filt.spice.analysis(f"ac lin 2 {trim.LOW_TONE_HZ:g} {trim.HIGH_TONE_HZ:g}"))
+    freq = filt.spice.vector("frequency").real
+    if not np.allclose(freq, [trim.LOW_TONE_HZ, trim.HIGH_TONE_HZ], rtol=1e-9, atol=0):
+        raise SpiceError(f"tone AC ran at {freq} Hz")
+    gain = filt.spice.vector("v(outp)") - filt.spice.vector("v(outn)")
+    return gain[1], gain[0]
+
+
+def trim_sweep(filt):
+    """AC of every code at 27 C; returns the code nearest 50 MHz and fc by code, and stays at 27 C."""
+    at_trim_temperature(filt)
+    fc_by_code = [_corner(filt, code) for code in CODES]
+    return measure.nearest_code(fc_by_code, TARGET_HZ), fc_by_code
+
+
+def trim_search(filt):
+    """Code nearest 50 MHz at 27 C from a few codes; returns it and fc of the codes visited, by code."""
+    at_trim_temperature(filt)
+    # 1 MHz to 100 MHz on the sweep's own grid, so a corner reads the same in both
+    code, visited = trim.nearest_code_search(
+        lambda trial: _corner(filt, trial, "ac dec 100 1e6 1e8"), len(CODES), TARGET_HZ)
+    save("search.txt", [list(visited), list(visited.values())], "code fc_hz")
     filt.set_code(code)
     filt.spice.temperature(filt.temp)
     # a self-biased reference can also settle at zero current at the measurement temperature
     filt.check_bias()
-    return code, fc_by_code
+    return code, visited
 
 
 def save(name, columns, header):
@@ -142,15 +172,22 @@ def run_response(filt):
 
 
 def run_trim(filt):
-    code, fc_by_code = trim_search(filt)
+    code, fc_by_code = trim_sweep(filt)
     save("trim.txt", [np.arange(len(fc_by_code)), fc_by_code], "code fc_hz")
     code0_mhz, code31_mhz = measure.trim_reach_mhz(fc_by_code)
+
+    # production trim on the same filter at 27 C
+    procedure_code, steps = trim.successive_approximation(lambda trial: tone_gains(filt, trial))
+    save("procedure.txt", [[step.code for step in steps], [step.ratio_db for step in steps],
+                           [int(step.kept) for step in steps]], "code ratio_db kept")
     return {
         "trim_code": code,
         "trim_temp_c": TRIM_TEMP,
         "step_max_pct": measure.step_max_pct(fc_by_code),
         "fc_code0_mhz": code0_mhz,
         "fc_code31_mhz": code31_mhz,
+        "procedure_code": procedure_code,
+        "procedure_error_codes": abs(procedure_code - code),
     }
 
 

@@ -240,6 +240,32 @@ def hd3_dbc(t, v, f0, periods=20, t_start=300e-9, samples_per_period=64):
     return 20.0 * math.log10(max(spectrum[3 * periods], 1e-300) / fundamental)
 
 
+def tone_amplitudes(t, v, tones, t_start, duration, samples=4096):
+    """Complex amplitude of v at each tone over a window that holds a whole number of periods of each."""
+    t, v = _pair(t, v, "t", "v")
+    tones = _vector(tones, "tones")
+    if duration <= 0 or np.any(tones <= 0):
+        raise ValueError("duration and tones must be positive")
+    cycles = tones * duration
+    bins = np.rint(cycles).astype(int)
+    if np.any(np.abs(cycles - bins) > 1e-6):
+        raise ValueError(f"a window of {duration:.6g} s is not coherent with the tones {list(tones)}")
+    if np.any(2 * bins >= samples):
+        raise ValueError(f"{samples} samples cannot hold the highest tone")
+    t_stop = t_start + duration
+    if t[0] > t_start or t[-1] < t_stop * (1 - 1e-12):
+        raise ValueError(
+            f"record spans {t[0]:.6g} to {t[-1]:.6g} s, needs {t_start:.6g} to {t_stop:.6g} s")
+
+    window = (t >= t_start) & (t <= t_stop)
+    if np.max(np.diff(t[window]), initial=0.0) > 1 / (100 * np.max(tones)):
+        raise ValueError("time step exceeds a hundredth of the shortest period; limit the step in the bench")
+
+    grid = t_start + np.arange(samples) * (duration / samples)
+    spectrum = np.fft.rfft(np.interp(grid, t, v)) * (2.0 / samples)
+    return spectrum[bins]
+
+
 # noise
 
 def integrated_noise_uv(freq, density, fmin=1e6, fmax=100e6):
