@@ -18,7 +18,7 @@ CROSSING_BENCHES := gm startup cmfb trim dc
 CROSSING_CORNERS := ss_hot_low ff_cold_low ff_hot_low ss_rc_low ff_rc_high
 CROSSING_JOBS ?= $(JOBS)
 
-.PHONY: all typical test pytest signoff venv plots layout layout-png crossings clean
+.PHONY: all typical test pytest signoff venv plots layout layout-png crossings twotone clean
 
 all: typical
 
@@ -60,6 +60,10 @@ crossings: $(PYTHON) $(LAYOUT)
 	@mkdir -p build/crossings
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) \
 		-j $(CROSSING_JOBS) --out build/crossings/run | tee build/crossings/figures.txt
+
+# two-tone transient of the trimmed filter against the trim's AC gains, outside CI
+twotone: $(PYTHON) $(LAYOUT)
+	signoff sim twotone/espgmc_twotone.toml twotone --corner tt -j 1 --out build/twotone
 
 plots: $(PYTHON)
 	$(PYTHON) -m espgmc.plots doc/plots

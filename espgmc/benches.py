@@ -114,12 +114,13 @@ def _corner(filt, code, analysis="ac dec 100 1e5 1e9"):
 def tone_gains(filt, code):
     """Differential gains at the two test tones, from an AC at exactly those frequencies."""
     filt.set_code(code)
-    checked_trim_temperature(filt.spice.analysis(f"ac lin 2 {trim.LOW_TONE_HZ:g} {trim.HIGH_TONE_HZ:g}"))
+    # ngspice 45 gives one point for "ac lin 2", so the tones are the ends of three
+    checked_trim_temperature(filt.spice.analysis(f"ac lin 3 {trim.LOW_TONE_HZ:g} {trim.HIGH_TONE_HZ:g}"))
     freq = filt.spice.vector("frequency").real
-    if not np.allclose(freq, [trim.LOW_TONE_HZ, trim.HIGH_TONE_HZ], rtol=1e-9, atol=0):
+    if freq.size != 3 or not np.allclose(freq[[0, 2]], [trim.LOW_TONE_HZ, trim.HIGH_TONE_HZ], rtol=1e-9, atol=0):
         raise SpiceError(f"tone AC ran at {freq} Hz")
     gain = filt.spice.vector("v(outp)") - filt.spice.vector("v(outn)")
-    return gain[1], gain[0]
+    return gain[2], gain[0]
 
 
 def trim_sweep(filt):
