@@ -95,3 +95,22 @@ not fall with code, every code is visited and the nearest of all is taken, so th
 full sweep when the corner falls with code. Its AC runs from 1 to 100 MHz on the sweep's own grid, so every
 corner reads exactly as in the sweep. The visited codes and corners are saved in ``search.txt``. The
 ``trim`` bench keeps the sweep of all 32 codes.
+
+The search was compared with the sweep of the ``trim`` bench by
+``signoff sim signoff/espgmc.toml response --corner CORNER -j 1`` (schematic, first section extracted). The
+code and every visited corner are those of the sweep at the same corner and supply.
+
++---------+-------------+-------------+------------------------------------------+
+| Corner  | Sweep code  | Search code | Codes visited (fc in MHz)                |
++=========+=============+=============+==========================================+
+| tt      | 12          | 12          | 0 (59.12), 12 (50.02), 13 (49.33),       |
+|         |             |             | 21 (44.65), 31 (40.05)                   |
++---------+-------------+-------------+------------------------------------------+
+| ss_cold | 0           | 0           | 0 (50.39), 1 (49.48), 31 (32.73)         |
++---------+-------------+-------------+------------------------------------------+
+| ff_hot  | 31          | 31          | 0 (70.39), 30 (50.41), 31 (49.92)        |
++---------+-------------+-------------+------------------------------------------+
+
+The ``response`` run at tt took 23 min 28 s with the sweep of all 32 codes and 5 min 17 s with the search,
+for its five runs (27, 0 and 85 C, and 0 and 85 C at 1.62 V) one after another, with every figure unchanged.
+The ``trim`` run at tt took 5 min 27 s before and 5 min 22 s after the procedure was added.
