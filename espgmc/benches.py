@@ -73,6 +73,7 @@ class Filter:
             raise SystemExit(f"sign-off variable {missing} is not set")
         self.spice = Session()
         self.spice.load(harness(header, netlist, self.vdd))
+        self.seeded = False
 
     def set_code(self, code):
         for bit in range(5):
@@ -97,6 +98,9 @@ class Filter:
 def at_trim_temperature(filt):
     filt.spice.temperature(TRIM_TEMP)
     filt.check_bias()
+    if not filt.seeded:
+        filt.spice.seed()
+        filt.seeded = True
 
 
 def checked_trim_temperature(temp):

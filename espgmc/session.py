@@ -51,6 +51,8 @@ class Session:
         self.lib = Session._library
         self.lines = []
         self.exited = False
+        self.netlist = None
+        self.celsius = None
         self._callbacks = (
             _SendChar(self._on_char),
             _SendStat(lambda *args: 0),
@@ -91,6 +93,8 @@ class Session:
         if self.lib.ngSpice_Circ(array) != 0:
             raise SpiceError("circuit was not accepted")
         self._check(start, "loading the circuit")
+        self.netlist = "\n".join(rows)
+        self.celsius = None
 
     def command(self, text):
         start = len(self.lines)
@@ -134,3 +138,37 @@ class Session:
 
     def temperature(self, celsius):
         self.command(f"option temp={celsius:g}")
+        self.celsius = celsius
+
+    def node_voltages(self):
+        """Every circuit node of the current plot at its first point, by name."""
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        names = self.lib.ngSpice_AllVecs(self.lib.ngSpice_CurPlot())
+        voltages = {}
+        index = 0
+        while names[index]:
+            name = names[index].decode()
+            # branch currents and device-internal nodes take no nodeset
+            if "#" not in name:
+                voltages[name] = float(self.vector(name).real[0])
+            index += 1
+        if not voltages:
+            raise SpiceError("the current plot holds no node voltage")
+        return voltages
+
+    def seed(self):
+        """Reload the circuit with the present operating point as nodesets.
+
+        An operating point of the whole filter otherwise steps gmin from zero, about 7 to 10 s
+        each; seeded, it takes a fraction of a second. Nodesets only start Newton's method, so
+        every later operating point is still solved to convergence.
+        """
+        if self.netlist is None:
+            raise SpiceError("no circuit to seed")
+        celsius = self.celsius
+        seeds = [f".nodeset v({name})={value:.6g}" for name, value in self.node_voltages().items()]
+        body = self.netlist.rsplit(".end", 1)[0]
+        self.load(body + "\n".join(seeds) + "\n.end")
+        if celsius is not None:
+            self.temperature(celsius)
