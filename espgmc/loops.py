@@ -196,9 +196,27 @@ class LoopBench:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         except KeyError as missing:
             raise SystemExit(f"sign-off variable {missing} is not set")
-        text, self.loops = harness(header, netlist_path, self.vdd)
+        self.text, self.loops = harness(header, netlist_path, self.vdd)
         self.spice = Session()
-        self.spice.load(text)
+        self.spice.load(self.text)
+        self.powered_up = False
+
+    def power_up(self):
+        """Reload with nodesets from the end of a power-up transient.
+
+        At some crossings the operating point of the cut filter lands in a state that the
+        transient benches never reach; the enable edge of a power-up leads it to the working one.
+        """
+        enable = f"ven en 0 {self.vdd}"
+        if enable not in self.text:
+            raise ValueError("the bench harness no longer holds its enable source")
+        self.spice.load(self.text.replace(enable, f"ven en 0 pwl(0 0 20n 0 20.1n {self.vdd})"))
+        self.spice.analysis("tran 1n 2u")
+        seeds = self.spice.node_voltages(point=-1)
+        self.spice.load(self.text.rsplit(".end", 1)[0]
+                        + "\n".join(f".nodeset v({name})={value:.6g}" for name, value in seeds.items())
+                        + "\n.end")
+        self.powered_up = True
 
     def set_code(self, code):
         for bit in range(5):
@@ -243,7 +261,14 @@ def run_cmfb(bench):
     worst = {}
     for code in CODES:
         bench.set_code(code)
-        vcm, offsets = bench.check_common_mode()
+        try:
+            vcm, offsets = bench.check_common_mode()
+        except SpiceError:
+            if bench.powered_up:
+                raise
+            bench.power_up()
+            bench.set_code(code)
+            vcm, offsets = bench.check_common_mode()
         for name in LOOPS:
             temp, freq, loop = bench.loop_gain(name)
             result = stability(freq, loop)
@@ -252,6 +277,7 @@ def run_cmfb(bench):
             if name not in worst or result["margin_deg"] < worst[name]["margin_deg"]:
                 worst[name] = result
     figures["measure_temp_c"] = temp
+    figures["powered_up"] = int(bench.powered_up)
     figures["vcm_v"] = vcm
     for name, result in worst.items():
         figures[f"{name}_cm_offset_mv"] = result["cm_offset_mv"]

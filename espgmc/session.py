@@ -140,8 +140,8 @@ class Session:
         self.command(f"option temp={celsius:g}")
         self.celsius = celsius
 
-    def node_voltages(self):
-        """Every circuit node of the current plot at its first point, by name."""
+    def node_voltages(self, point=0):
+        """Every circuit node of the current plot at one point (the first by default), by name."""
         self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
         self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         names = self.lib.ngSpice_AllVecs(self.lib.ngSpice_CurPlot())
@@ -151,13 +151,13 @@ class Session:
             name = names[index].decode()
             # branch currents and device-internal nodes take no nodeset
             if "#" not in name:
-                voltages[name] = float(self.vector(name).real[0])
+                voltages[name] = float(self.vector(name).real[point])
             index += 1
         if not voltages:
             raise SpiceError("the current plot holds no node voltage")
         return voltages
 
-    def seed(self):
+    def seed(self, point=0):
         """Reload the circuit with the present operating point as nodesets.
 
         An operating point of the whole filter otherwise steps gmin from zero, about 7 to 10 s
@@ -167,7 +167,7 @@ class Session:
         if self.netlist is None:
             raise SpiceError("no circuit to seed")
         celsius = self.celsius
-        seeds = [f".nodeset v({name})={value:.6g}" for name, value in self.node_voltages().items()]
+        seeds = [f".nodeset v({name})={value:.6g}" for name, value in self.node_voltages(point).items()]
         body = self.netlist.rsplit(".end", 1)[0]
         self.load(body + "\n".join(seeds) + "\n.end")
         if celsius is not None:
