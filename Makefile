@@ -18,7 +18,7 @@ CROSSING_BENCHES := gm startup cmfb trim dc
 CROSSING_CORNERS := ss_hot_low ff_cold_low ff_hot_low ss_rc_low ff_rc_high
 CROSSING_JOBS ?= $(JOBS)
 
-.PHONY: all typical test pytest signoff venv plots layout layout-png crossings twotone clean
+.PHONY: all typical test pytest signoff venv plots layout layout-png crossings twotone model-runs code-sweep trim-yield clean
 
 all: typical
 
@@ -64,6 +64,35 @@ crossings: $(PYTHON) $(LAYOUT)
 # two-tone transient of the trimmed filter against the trim's AC gains, outside CI
 twotone: $(PYTHON) $(LAYOUT)
 	signoff sim twotone/espgmc_twotone.toml twotone --corner tt -j 1 --out build/twotone
+
+# the model at every corner and temperature, outside CI
+MODEL_RUNS := build/model
+MODEL_TEMPS := 0,27,85
+MODEL_JOBS ?= 4
+MODEL_SAMPLES ?= 10000
+
+model-runs: $(MODEL_RUNS)/done
+
+$(MODEL_RUNS)/done: $(PYTHON) $(LAYOUT) $(wildcard circuits/*.spice espgmc/*.py benches/*.sp)
+	rm -rf $(MODEL_RUNS) && mkdir -p $(MODEL_RUNS)
+	ESPGMC_MODEL_TEMPS=$(MODEL_TEMPS) signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot \
+		-j $(MODEL_JOBS) --out $(MODEL_RUNS)/corners | tee $(MODEL_RUNS)/corners.txt
+	ESPGMC_MODEL_TEMPS=$(MODEL_TEMPS) signoff sim $(CROSSINGS) model --corner ss_rc_low,ff_rc_high \
+		-j $(MODEL_JOBS) --out $(MODEL_RUNS)/crossings | tee $(MODEL_RUNS)/crossings.txt
+	signoff sim $(CONFIG) gm --corner tt --samples 30 -j $(MODEL_JOBS) --out $(MODEL_RUNS)/gm \
+		| tee $(MODEL_RUNS)/gm.txt
+	signoff sim $(CONFIG) celloffset --corner tt --samples 30 -j $(MODEL_JOBS) --out $(MODEL_RUNS)/offset \
+		| tee $(MODEL_RUNS)/offset.txt
+	touch $@
+
+code-sweep: $(MODEL_RUNS)/done
+	$(PYTHON) -m espgmc.sweep $(MODEL_RUNS)/corners $(MODEL_RUNS)/crossings \
+		--csv doc/code_sweep.csv --png doc/plots/code_sweep.png | tee doc/code_sweep.txt
+
+trim-yield: $(MODEL_RUNS)/done
+	$(PYTHON) -m espgmc.yieldmc $(MODEL_RUNS)/corners $(MODEL_RUNS)/crossings \
+		--gm $(MODEL_RUNS)/gm --offset $(MODEL_RUNS)/offset --samples $(MODEL_SAMPLES) \
+		--csv doc/trim_yield.csv --png doc/plots/trim_yield.png | tee doc/trim_yield.txt
 
 plots: $(PYTHON)
 	$(PYTHON) -m espgmc.plots doc/plots
