@@ -232,13 +232,26 @@ hd3_stretch
    trim sized again.
 
 response_corners
-   1.56 dB at ss_cold and 1.04 dB at ff_hot against the project's 1 dB, 0.35 dB at tt (whole run). There the
-   trim lands on code 0 and code 31, where the node balance and the integrators' excess phase move Q.
+   1.56 dB at ss_cold and 1.04 dB at ff_hot against the project's 1 dB, 0.35 dB at tt (whole run of the
+   second release). The shape holds: a Butterworth fitted at its own corner leaves 0.11, 0.26 and 0.15 dB.
+   The deviation is the corner's error at the measurement temperature after the single trim at 27 C. At
+   ss_cold the trim lands on code 0 (50.39 MHz at 27 C, the end of the bank) and the corner rises to
+   51.16 MHz at 0 C; at ff_hot it lands on code 31 (49.92 MHz) and falls to 47.99 MHz at 85 C. About 2.9% of
+   the 3.9% fall at ff_hot is the resistor's temperature coefficient (+0.05%/C), which Gm follows by design,
+   and about 0.9% is the first section's Q, which follows the integrators' excess phase. The node
+   capacitance moves little in sum: the gate oxide falls 0.8% from 27 to 85 C and the damping cell's phase
+   shows as capacitance that rises.
 
    1. Trim unit and node capacitors sized with the second section's estimates: 1.016 and 1.025 dB, with the
       first section's schematic a few percent faster than the second.
    2. Both sections at equal node capacitance against the first section's extraction, within 0.7% at codes
       0 and 31: 1.56 and 1.04 dB.
+   3. A quarter of every node's gate-oxide capacitor turned into ``cap_mim_m3_1`` at equal capacitance at tt,
+      to take the oxide's movement out (trial copy, both sections from the schematic). The drift from 27 C
+      grew from +1.87% to +1.96% at ss_cold and from -4.20% to -4.33% at ff_hot, and code 0 at ss_cold fell
+      2.7%, which breaks the reach. The gate oxide is the one node part that already moves against the
+      drift, and no kit capacitor moves as fast as the resistor.
 
-   A third attempt, a lead resistor in series with part of each integrating capacitance so that Q follows
-   1/Gm, is not made yet.
+   The resistor's share is barred from correction by the project row gm_tracking, which holds Gm R within
+   1% at every corner, so the row stays open with 1.56 dB as its best figure. Holding Q1 against temperature
+   would leave about 1 dB at ss_cold (estimate, not simulated).

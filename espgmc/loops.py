@@ -257,18 +257,23 @@ class LoopBench:
 
 
 def run_cmfb(bench):
+    # an operating point that is not the powered-up one shows as a bad level or a loop
+    # that is not negative feedback; the power-up start decides, and its result stands
+    try:
+        return measure_loops(bench)
+    except (SpiceError, ValueError):
+        if bench.powered_up:
+            raise
+    bench.power_up()
+    return measure_loops(bench)
+
+
+def measure_loops(bench):
     figures = {}
     worst = {}
     for code in CODES:
         bench.set_code(code)
-        try:
-            vcm, offsets = bench.check_common_mode()
-        except SpiceError:
-            if bench.powered_up:
-                raise
-            bench.power_up()
-            bench.set_code(code)
-            vcm, offsets = bench.check_common_mode()
+        vcm, offsets = bench.check_common_mode()
         for name in LOOPS:
             temp, freq, loop = bench.loop_gain(name)
             result = stability(freq, loop)
