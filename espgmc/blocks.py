@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, measure, model
+from . import benches, measure, model, resnoise
 from . import netlist as netlist_text
 from .session import Session, SpiceError
 
@@ -30,6 +30,7 @@ STATES = [0] + [1 << bit for bit in range(5)]
 SECTIONS = {1: "espgmc_biquad1", 2: "espgmc_biquad2"}
 TOP_CELL = "espgmc"
 NODES = {"x": ("XP", "XN"), "y": ("OUTP", "OUTN")}
+CMC_LINES = {"x": "CMCX", "y": "CMCY"}
 
 RESISTOR_CURRENT = 50e-6
 
@@ -73,31 +74,40 @@ def _at(spice, temp):
 
 # transconductor
 
-# cell name, instance, input common mode
+# Each cell of the model is held at its own levels in the filter: name, cell, input
+# level, output level and cmc level. "source" is the filter input, 200 ohm per side at 1.0 V.
 GM_CELLS = [
-    ("espgmc_gm", "gin", "source"),
-    ("espgmc_gm", "gm", "vcm"),
-    ("espgmc_gmq1", "gq1", "vcm"),
-    ("espgmc_gmq2", "gq2", "vcm"),
+    ("gin1", "espgmc_gm", "source", "x1", "cmcx1"),
+    ("gfwd1", "espgmc_gm", "x1", "y1", "cmcy1"),
+    ("gfb1", "espgmc_gm", "y1", "x1", "cmcx1"),
+    ("gq1", "espgmc_gmq1", "x1", "x1", "cmcx1"),
+    ("gin2", "espgmc_gm", "y1", "x2", "cmcx2"),
+    ("gfwd2", "espgmc_gm", "x2", "y2", "cmcy2"),
+    ("gfb2", "espgmc_gm", "y2", "x2", "cmcx2"),
+    ("gq2", "espgmc_gmq2", "x2", "x2", "cmcx2"),
 ]
+LEVELS = ["x1", "y1", "x2", "y2", "cmcx1", "cmcy1", "cmcx2", "cmcy2"]
+NOISE_SWEEP = "dec 20 1e6 100e6"
 
 
-def gm_deck(header, netlist, vdd):
+def gm_deck(header, netlist, vdd, levels):
     lines = ["espgmc transconductor block bench", *_includes(header, netlist), *_bias_lines(vdd)]
-    for cell, name, common in GM_CELLS:
-        if common == "source":
-            # first section input, 200 ohm per side at 1.0 V
+    lines += [f"vlevel_{level} lvl_{level} 0 dc {levels[level]:.6g}" for level in LEVELS]
+    for name, cell, source, out, cmc in GM_CELLS:
+        if source == "source":
             lines += [f"vsp_{name} sp_{name} 0 dc 1.0 ac 0.5",
                       f"vsn_{name} sn_{name} 0 dc 1.0 ac -0.5",
                       f"rsp_{name} sp_{name} ip_{name} 200",
                       f"rsn_{name} sn_{name} in_{name} 200"]
         else:
-            lines += [f"vsp_{name} ip_{name} cm dc 0 ac 0.5",
-                      f"vsn_{name} in_{name} cm dc 0 ac -0.5"]
-        # outputs held at vcm, cmc on the fixed load line
-        lines += [f"x{name} ip_{name} in_{name} op_{name} on_{name} vbp vbn vbc vbp vdd vss {cell}",
-                  f"vop_{name} op_{name} cm 0",
-                  f"von_{name} on_{name} cm 0"]
+            lines += [f"vsp_{name} ip_{name} lvl_{source} dc 0 ac 0.5",
+                      f"vsn_{name} in_{name} lvl_{source} dc 0 ac -0.5"]
+        lines += [f"x{name} ip_{name} in_{name} op_{name} on_{name} lvl_{cmc} vbn vbc vbp vdd vss {cell}",
+                  f"vop_{name} op_{name} lvl_{out} 0",
+                  f"von_{name} on_{name} lvl_{out} 0",
+                  # half the difference of the held output currents, as a voltage for .noise
+                  f"hop_{name} nd_{name} md_{name} vop_{name} 0.5",
+                  f"hon_{name} md_{name} 0 von_{name} -0.5"]
 
     # degeneration resistor copy, sixteen units in four strings of four
     lines.append(f"ir 0 rtop {RESISTOR_CURRENT:g}")
@@ -132,10 +142,52 @@ def fit_gm(freq, gm):
     return {"gm": float(abs(low)), "delay_s": delay, "rise_s2": rise}
 
 
-def run_gm(spice, header, netlist, vdd, temps):
-    spice.load(gm_deck(header, netlist, vdd))
+def fit_noise(freq, density):
+    """White power density and flicker corner of a noise density, S (1 + fc/f).
+
+    The density is in units per root hertz; the fit is least squares on the power.
+    """
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.size != density.size or freq.size < 3 or not np.all(np.isfinite(density)):
+        raise ValueError("noise sweep is empty, short or not finite")
+    if np.any(freq <= 0) or np.any(density <= 0):
+        raise ValueError("noise sweep holds a frequency or density that is not positive")
+    power = density ** 2
+    basis = np.column_stack([np.ones_like(freq), 1 / freq])
+    # relative weights, so the white floor is not lost beside the flicker end
+    (white, flicker), *_ = np.linalg.lstsq(basis / power[:, None], np.ones_like(freq), rcond=None)
+    if white <= 0:
+        raise ValueError(f"noise fit gives a white level of {white:.3g}")
+    return {"noise_psd": float(white), "flicker_hz": float(max(flicker, 0.0) / white)}
+
+
+def _noise(spice, output, source):
+    spice.analysis(f"noise {output} {source} {NOISE_SWEEP}")
+    plot = spice.latest_plot("Noise Spectral Density Curves")
+    return (spice.vector(f"{plot}.frequency").real, spice.vector(f"{plot}.onoise_spectrum").real)
+
+
+def _library(netlist):
+    paths = [Path(netlist)] + benches.levels(netlist)
+    try:
+        return [path.read_text() for path in paths]
+    except OSError as failure:
+        raise SpiceError(f"cannot read a netlist: {failure}") from None
+
+
+def run_gm(spice, header, netlist, vdd, temps, levels):
+    """Gm, delay and output noise of every model cell at its own levels, by temperature."""
+    deck = gm_deck(header, netlist, vdd, levels[temps[0]])
+    library = _library(netlist)
+    resistors = None
     results = {}
     for temp in temps:
+        # every kit resistor counted once in .noise; injectors are sized at their temperature
+        if resistors is None or resistors["injected"]:
+            resistors = resnoise.prepare(spice, deck, library, temp)
+        for level in LEVELS:
+            spice.command(f"alter vlevel_{level} dc={levels[temp][level]:.6g}")
         _at(spice, temp)
         _check_bias(spice, vdd)
         resistor = spice.vector("v(rtop)").real[-1] / RESISTOR_CURRENT
@@ -145,12 +197,16 @@ def run_gm(spice, header, netlist, vdd, temps):
             raise SpiceError(f"transconductor sweep ran at {reported} C")
         freq = spice.vector("frequency").real
         cells = {}
-        for cell, name, _ in GM_CELLS:
+        for name, *_ in GM_CELLS:
             drive = spice.vector(f"v(ip_{name})") - spice.vector(f"v(in_{name})")
             current = (spice.vector(f"vop_{name}#branch") - spice.vector(f"von_{name}#branch")) / 2
             cells[name] = fit_gm(freq, current / drive)
+        for name, *_ in GM_CELLS:
+            cells[name].update(fit_noise(*_noise(spice, f"v(nd_{name})", f"vsp_{name}")))
         results[temp] = {"resistor_ohm": resistor, "vcm_v": vcm, "cells": cells,
-                         "gm_r": cells["gm"]["gm"] * resistor}
+                         "gm_r": cells["gfwd1"]["gm"] * resistor,
+                         "kit_resistors": resistors["instances"],
+                         "injected_resistors": len(resistors["injected"])}
     return results
 
 
@@ -207,6 +263,8 @@ def node_deck(header, netlist, vdd):
             "path": path,
             "nodes": {node: [netlist_text.hierarchical(path, subckt, net, nodes) for net in pair]
                       for node, pair in NODES.items()},
+            "cmc": {node: netlist_text.hierarchical(path, subckt, net, nodes)
+                    for node, net in CMC_LINES.items()},
         }
         texts[holder] = insert_lines(texts[holder], cell, node_lines(section))
 
@@ -263,7 +321,19 @@ def node_voltages(spice):
     return voltages
 
 
+def operating_levels(spice, places):
+    """Common-mode level of every node pair and the cmc line of every node, by level name."""
+    levels = {}
+    for section, place in places.items():
+        for node, (plus, minus) in place["nodes"].items():
+            levels[f"{node}{section}"] = (spice.vector(f"v({plus})").real[-1]
+                                          + spice.vector(f"v({minus})").real[-1]) / 2
+            levels[f"cmc{node}{section}"] = spice.vector(f"v({place['cmc'][node]})").real[-1]
+    return levels
+
+
 def run_nodes(spice, header, netlist, vdd, temps):
+    """Node parameters by temperature and code state, and the operating levels by temperature."""
     deck, places = node_deck(header, netlist, vdd)
     spice.load(deck)
 
@@ -276,6 +346,7 @@ def run_nodes(spice, header, netlist, vdd, temps):
     seeds = [f".nodeset v({name})={value:.6g}" for name, value in node_voltages(spice).items()]
     spice.load(deck.rsplit(".end", 1)[0] + "\n".join(seeds) + "\n.end")
     results = {}
+    levels = {}
     for temp in temps:
         spice.temperature(temp)
         per_state = {}
@@ -285,6 +356,8 @@ def run_nodes(spice, header, netlist, vdd, temps):
                 spice.command(f"alter vt{bit} dc={level:g}")
             _at(spice, temp)
             _check_bias(spice, vdd, "xdut.")
+            if state == 0:
+                levels[temp] = operating_levels(spice, places)
             admittance = {}
             for node in NODES:
                 reported, freq, found = node_admittance(spice, places, node)
@@ -295,7 +368,7 @@ def run_nodes(spice, header, netlist, vdd, temps):
             per_state[state] = {name: {"c": value.imag / omega, "g": value.real}
                                 for name, value in admittance.items()}
         results[temp] = per_state
-    return results
+    return results, levels
 
 
 def node_parameters(per_state):
@@ -314,14 +387,15 @@ def node_parameters(per_state):
 
 # buffer
 
-def buffer_deck(header, netlist, vdd):
+def buffer_deck(header, netlist, vdd, level):
     return "\n".join([
         "espgmc buffer block bench",
         *_includes(header, netlist),
         *_bias_lines(vdd),
         # driven at the second section's output common mode
-        "vbp_in bin_p cm dc 0 ac 0.5",
-        "vbn_in bin_n cm dc 0 ac -0.5",
+        f"vlevel_y2 lvl_y2 0 dc {level:.6g}",
+        "vbp_in bin_p lvl_y2 dc 0 ac 0.5",
+        "vbn_in bin_n lvl_y2 dc 0 ac -0.5",
         "xbuffer bin_p bin_n outp outn vbb vdd vss espgmc_buffer",
         # limiting amplifier input
         "clp outp vss 150f",
@@ -349,10 +423,15 @@ def fit_buffer(freq, gain):
     return {"gain": float(abs(low)), "pole_hz": pole}
 
 
-def run_buffer(spice, header, netlist, vdd, temps):
-    spice.load(buffer_deck(header, netlist, vdd))
+def run_buffer(spice, header, netlist, vdd, temps, levels):
+    deck = buffer_deck(header, netlist, vdd, levels[temps[0]]["y2"])
+    library = _library(netlist)
+    resistors = None
     results = {}
     for temp in temps:
+        if resistors is None or resistors["injected"]:
+            resistors = resnoise.prepare(spice, deck, library, temp)
+        spice.command(f"alter vlevel_y2 dc={levels[temp]['y2']:.6g}")
         _at(spice, temp)
         _check_bias(spice, vdd)
         reported = spice.analysis(BUFFER_SWEEP)
@@ -362,28 +441,46 @@ def run_buffer(spice, header, netlist, vdd, temps):
         gain = ((spice.vector("v(outp)") - spice.vector("v(outn)"))
                 / (spice.vector("v(bin_p)") - spice.vector("v(bin_n)")))
         results[temp] = fit_buffer(freq, gain)
+        results[temp].update(fit_noise(*_noise(spice, "v(outp,outn)", "vbp_in")))
     return results
 
 
 # model from the block benches
 
 def _transconductance(fit):
-    return model.Transconductance(fit["gm"], fit["delay_s"], fit["rise_s2"])
+    return model.Transconductance(fit["gm"], fit["delay_s"], fit["rise_s2"],
+                                  fit["noise_psd"], fit["flicker_hz"])
 
 
 def build_model(gm, nodes, buffer):
     """Model at one temperature from that temperature's block results."""
-    cells = gm["cells"]
-    unit = _transconductance(cells["gm"])
+    cells = {name: _transconductance(fit) for name, fit in gm["cells"].items()}
     node = node_parameters(nodes)
 
-    def section(index, first):
-        return model.Section(first, unit, unit,
-                             model.Node(**node[f"x{index}"]), model.Node(**node[f"y{index}"]))
+    def section(index):
+        return model.Section(cells[f"gin{index}"], cells[f"gfwd{index}"], cells[f"gfb{index}"],
+                             model.Node(**node[f"x{index}"]), model.Node(**node[f"y{index}"]),
+                             cells[f"gq{index}"])
 
     pole = 0.0 if math.isinf(buffer["pole_hz"]) else 1 / (2 * np.pi * buffer["pole_hz"])
-    return model.Filter((section(1, _transconductance(cells["gin"])), section(2, unit)),
-                        model.Buffer(buffer["gain"], pole))
+    return model.Filter((section(1), section(2)),
+                        model.Buffer(buffer["gain"], pole, buffer["noise_psd"], buffer["flicker_hz"]))
+
+
+def extra_temperatures(text):
+    """Temperatures from a comma-separated list such as "0,27,85"."""
+    if not text or not text.strip():
+        return []
+    temps = []
+    for item in text.split(","):
+        try:
+            temp = float(item)
+        except ValueError:
+            raise ValueError(f"temperature {item.strip()!r} is not a number") from None
+        if not math.isfinite(temp) or not -60 <= temp <= 160:
+            raise ValueError(f"temperature {temp} C is out of range")
+        temps.append(temp)
+    return temps
 
 
 def run_model():
@@ -394,13 +491,13 @@ def run_model():
         temp = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         raise SystemExit(f"sign-off variable {missing} is not set")
-    temps = sorted({benches.TRIM_TEMP, temp})
+    temps = sorted({benches.TRIM_TEMP, temp, *extra_temperatures(os.environ.get("ESPGMC_MODEL_TEMPS"))})
 
-    # block benches
+    # block benches, the node bench first for the operating levels of every cell
     spice = Session()
-    gm = run_gm(spice, header, netlist, vdd, temps)
-    nodes = run_nodes(spice, header, netlist, vdd, temps)
-    buffer = run_buffer(spice, header, netlist, vdd, temps)
+    nodes, levels = run_nodes(spice, header, netlist, vdd, temps)
+    gm = run_gm(spice, header, netlist, vdd, temps, levels)
+    buffer = run_buffer(spice, header, netlist, vdd, temps, levels)
     models = {t: build_model(gm[t], nodes[t], buffer[t]) for t in temps}
     folder = os.environ.get("SIGNOFF_DIR")
     if folder:
@@ -430,16 +527,27 @@ def run_model():
         "step_max_pct": sweep["step_max_pct"],
         "fc_code0_mhz": sweep["fc_code0_mhz"],
         "fc_code31_mhz": sweep["fc_code31_mhz"],
+        "noise_uv": model.integrated_noise_uv(models[temp], code),
     }
 
     # block figures at the measurement temperature
     cells = gm[temp]["cells"]
-    figures["gm_us"] = 1e6 * cells["gm"]["gm"]
+    unit = cells["gfwd1"]
+    figures["gm_us"] = 1e6 * unit["gm"]
     figures["gm_r"] = gm[temp]["gm_r"]
-    figures["gm_delay_ps"] = 1e12 * cells["gm"]["delay_s"]
-    figures["gmq1_ratio"] = cells["gq1"]["gm"] / cells["gm"]["gm"]
-    figures["gmq2_ratio"] = cells["gq2"]["gm"] / cells["gm"]["gm"]
+    figures["gm_delay_ps"] = 1e12 * unit["delay_s"]
+    figures["gmq1_ratio"] = cells["gq1"]["gm"] / unit["gm"]
+    figures["gmq2_ratio"] = cells["gq2"]["gm"] / unit["gm"]
     figures["buffer_pole_mhz"] = buffer[temp]["pole_hz"] / 1e6
+    figures["kit_resistors"] = gm[temp]["kit_resistors"]
+    figures["injected_resistors"] = gm[temp]["injected_resistors"]
+    for name, fit in cells.items():
+        figures[f"{name}_gm_us"] = 1e6 * fit["gm"]
+        figures[f"{name}_delay_ps"] = 1e12 * fit["delay_s"]
+        figures[f"{name}_noise_pa"] = 1e12 * math.sqrt(fit["noise_psd"])
+    figures["buffer_noise_nv"] = 1e9 * math.sqrt(buffer[temp]["noise_psd"])
+    for level, value in levels[temp].items():
+        figures[f"level_{level}_v"] = value
     for index, section in enumerate(models[temp].sections, start=1):
         figures[f"c_x{index}_code0_ff"] = 2e15 * section.x.capacitance(0)
         figures[f"c_y{index}_code0_ff"] = 2e15 * section.y.capacitance(0)

@@ -75,3 +75,28 @@ def test_bench_lines_need_the_cell():
     text = (CASES / "two_cells.sp").read_text()
     with pytest.raises(ValueError, match="espgmc_missing"):
         blocks.insert_lines(text, "espgmc_missing", ["r1 a b 1"])
+
+
+def test_noise_fit_recovers_white_level_and_flicker_corner():
+    freq = np.logspace(6, 8, 41)
+    fit = blocks.fit_noise(freq, np.sqrt(4e-23 * (1 + 3e6 / freq)))
+    assert fit["noise_psd"] == pytest.approx(4e-23, rel=1e-3)
+    assert fit["flicker_hz"] == pytest.approx(3e6, rel=1e-3)
+    white = blocks.fit_noise(freq, np.full(freq.size, 2e-11))
+    assert white["noise_psd"] == pytest.approx(4e-22, rel=1e-6)
+    assert white["flicker_hz"] == pytest.approx(0.0, abs=1.0)
+
+
+@pytest.mark.parametrize("density", [np.full(41, np.nan), np.zeros(41), np.ones(40)])
+def test_noise_fit_refuses_a_bad_sweep(density):
+    with pytest.raises(ValueError):
+        blocks.fit_noise(np.logspace(6, 8, 41), density)
+
+
+def test_extra_temperatures_parse_and_refuse_garbled_lists():
+    assert blocks.extra_temperatures("0,27, 85") == [0.0, 27.0, 85.0]
+    assert blocks.extra_temperatures("") == []
+    assert blocks.extra_temperatures(None) == []
+    for text in ["0,,85", "hot", "0;85", "nan", "400"]:
+        with pytest.raises(ValueError):
+            blocks.extra_temperatures(text)
