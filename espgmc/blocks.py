@@ -546,6 +546,7 @@ def run_model():
         figures[f"{name}_delay_ps"] = 1e12 * fit["delay_s"]
         figures[f"{name}_noise_pa"] = 1e12 * math.sqrt(fit["noise_psd"])
     figures["buffer_noise_nv"] = 1e9 * math.sqrt(buffer[temp]["noise_psd"])
+    figures["vcm_v"] = gm[temp]["vcm_v"]
     for level, value in levels[temp].items():
         figures[f"level_{level}_v"] = value
     for index, section in enumerate(models[temp].sections, start=1):
