@@ -162,8 +162,10 @@ def fit_noise(freq, density):
     return {"noise_psd": float(white), "flicker_hz": float(max(flicker, 0.0) / white)}
 
 
-def _noise(spice, output, source):
-    spice.analysis(f"noise {output} {source} {NOISE_SWEEP}")
+def _noise(spice, output, source, temp):
+    reported = spice.analysis(f"noise {output} {source} {NOISE_SWEEP}")
+    if abs(reported - temp) > 1e-6:
+        raise SpiceError(f"noise of {output} ran at {reported} C, not {temp} C")
     plot = spice.latest_plot("Noise Spectral Density Curves")
     return (spice.vector(f"{plot}.frequency").real, spice.vector(f"{plot}.onoise_spectrum").real)
 
@@ -202,7 +204,7 @@ def run_gm(spice, header, netlist, vdd, temps, levels):
             current = (spice.vector(f"vop_{name}#branch") - spice.vector(f"von_{name}#branch")) / 2
             cells[name] = fit_gm(freq, current / drive)
         for name, *_ in GM_CELLS:
-            cells[name].update(fit_noise(*_noise(spice, f"v(nd_{name})", f"vsp_{name}")))
+            cells[name].update(fit_noise(*_noise(spice, f"v(nd_{name})", f"vsp_{name}", temp)))
         results[temp] = {"resistor_ohm": resistor, "vcm_v": vcm, "cells": cells,
                          "gm_r": cells["gfwd1"]["gm"] * resistor,
                          "kit_resistors": resistors["instances"],
@@ -441,7 +443,7 @@ def run_buffer(spice, header, netlist, vdd, temps, levels):
         gain = ((spice.vector("v(outp)") - spice.vector("v(outn)"))
                 / (spice.vector("v(bin_p)") - spice.vector("v(bin_n)")))
         results[temp] = fit_buffer(freq, gain)
-        results[temp].update(fit_noise(*_noise(spice, "v(outp,outn)", "vbp_in")))
+        results[temp].update(fit_noise(*_noise(spice, "v(outp,outn)", "vbp_in", temp)))
     return results
 
 
