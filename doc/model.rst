@@ -110,11 +110,11 @@ temperature otherwise).
 | Corner  | VCM   | X1    | Y1    | X2    | Y2    | CMCX1 | CMCY1 | CMCX2 | CMCY2 |
 |         | (V)   | (V)   | (V)   | (V)   | (V)   | (V)   | (V)   | (V)   | (V)   |
 +=========+=======+=======+=======+=======+=======+=======+=======+=======+=======+
-| tt      | VCM_TT| 0.998 | 1.008 | 0.995 | 0.999 | 0.813 | 0.825 | 0.810 | 0.815 |
+| tt      | 0.983 | 0.998 | 1.008 | 0.995 | 0.999 | 0.813 | 0.825 | 0.810 | 0.815 |
 +---------+-------+-------+-------+-------+-------+-------+-------+-------+-------+
-| ss_cold | VCM_SS| 0.940 | 0.953 | 0.936 | 0.941 | 0.568 | 0.586 | 0.564 | 0.570 |
+| ss_cold | 1.001 | 0.940 | 0.953 | 0.936 | 0.941 | 0.568 | 0.586 | 0.564 | 0.570 |
 +---------+-------+-------+-------+-------+-------+-------+-------+-------+-------+
-| ff_hot  | VCM_FF| 1.042 | 1.048 | 1.040 | 1.045 | 1.028 | 1.034 | 1.026 | 1.031 |
+| ff_hot  | 0.960 | 1.042 | 1.048 | 1.040 | 1.045 | 1.028 | 1.034 | 1.026 | 1.031 |
 +---------+-------+-------+-------+-------+-------+-------+-------+-------+-------+
 
 Every kit resistor of the transconductor and buffer benches is counted once in ``.noise`` by the same
@@ -250,7 +250,11 @@ of 3.13 mV from the 30-sample sigmas and 3.36 mV from the 100-sample ones, the s
 within 0.01 mV. The unit cells give 2.59 mV of it, the buffer 1.63 mV, and the damping cells 0.82 and
 1.10 mV (100-sample sigmas).
 
-The offset bench on the whole filter read 2.56 mV from 30 samples. The model is 22 to 31% higher. A
-30-sample sigma carries about 13% standard error, and the model's figure carries that of four such
-estimates, so part of the difference is sampling. The cell offset bench also holds CMC on VBP, where the
-filter's CMFB sets it 0.1 to 0.2 V lower, and holds the inputs at VCM instead of the node levels.
+The offset bench on the whole filter read 2.56 mV from 30 samples in the whole sign-off run. The model
+is 22 to 31% higher. A 30-sample sigma carries about 13% standard error, and the model's figure carries
+that of four such estimates, so much of the difference can be sampling, but a true sigma of 3.36 mV would
+give a 30-sample figure as low as 2.56 mV only about once in 30 draws. The cell offset bench holds CMC on
+VBP (0.685 V at tt), where the filter's CMFB sets it to 0.81 to 0.83 V. A trial copy of the deck with CMC
+at 0.82 V read 0.826, 1.04 and 0.578 mV on the same 30 samples, so the CMC level is not the cause. The
+difference is not resolved. A longer offset run of the whole filter would separate sampling from a
+systematic error.
