@@ -28,6 +28,7 @@ PROCESS_POINTS = {
 }
 CENTRE = "tt"
 SECTION_CELLS = ("gm_in", "gm_forward", "gm_feedback")
+OFFSET_TYPES = ("gm", "gmq1", "gmq2", "buffer")
 _FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -75,6 +76,8 @@ def die(base, reference, local):
         cells = {name: _scaled(getattr(section, name), reference * factor)
                  for name, factor in zip(SECTION_CELLS, factors[:3])}
         x = dataclasses.replace(section.x, g_fixed=section.x.g_fixed * reference * factors[3])
+        if section.gm_damping is not None:
+            cells["gm_damping"] = _scaled(section.gm_damping, reference * factors[3])
         sections.append(dataclasses.replace(section, x=x, **cells))
     return dataclasses.replace(base, sections=tuple(sections))
 
@@ -92,9 +95,12 @@ def trim_code(filt, target=TARGET_HZ):
     return min(errors, key=errors.get)
 
 
-def offset_mv(base, offsets_mv):
-    gains = model.offset_gains(base)
-    return sum(gains[name] * value for name, value in offsets_mv.items())
+def offset_mv(base, sigmas_mv, generator, code=0):
+    """Output offset of one die: every cell's own input offset drawn from its type's sigma."""
+    total = 0.0
+    for name, gain in model.offset_gains(base, code).items():
+        total += gain * generator.normal(0.0, sigmas_mv[model.offset_cell_type(name)])
+    return total
 
 
 # process
@@ -119,6 +125,10 @@ def interpolate(corners, centre, point):
 
 
 def _blend_tree(centre, others, blend):
+    if centre is None:
+        if any(other is not None for other in others):
+            raise ValueError("a parameter is missing at some corners only")
+        return None
     if dataclasses.is_dataclass(centre):
         changes = {field.name: _blend_tree(getattr(centre, field.name),
                                            [getattr(other, field.name) for other in others], blend)
@@ -153,8 +163,7 @@ def run(models, sigmas, offsets, samples, seed, corner=None):
                  and model.corner_frequency(trimmed, model.CODES[-1]) <= TARGET_HZ)
         code = trim_code(trimmed)
         error = max(abs(model.corner_frequency(dies[temp], code) / TARGET_HZ - 1) for temp in TEMPS)
-        draws = {name: generator.normal(0.0, sigma) for name, sigma in offsets.items()}
-        offset = offset_mv(bases[TRIM_TEMP], draws)
+        offset = offset_mv(bases[TRIM_TEMP], offsets, generator, code)
 
         counts["reach"] += reach
         counts["corner"] += error <= CORNER_TOLERANCE
@@ -223,7 +232,7 @@ def main(argv=None):
         models = modelruns.find(args.runs)
         gm = sample_figures(args.gm, "gm", ["gm_us", "gm_r"])
         sigmas = {"reference": relative_sigma(gm["gm_r"]), "local": relative_sigma(gm["gm_us"])}
-        names = list(model.OFFSET_CELLS)
+        names = list(OFFSET_TYPES)
         cells = sample_figures(args.offset, "celloffset", [f"{name}_offset_mv" for name in names])
         offsets = {name: float(np.std(cells[f"{name}_offset_mv"], ddof=1)) for name in names}
         populations = [name for name in (CENTRE, *PROCESS_POINTS) if name in models]

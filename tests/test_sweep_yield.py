@@ -22,7 +22,8 @@ def ideal_filter(gm=GM, c_scale=1.0):
     sections = []
     for q in (Q1, Q2):
         unit = model.Transconductance(gm)
-        sections.append(model.Section(unit, unit, unit, model.Node(c, gm / q, BITS), model.Node(c, 0.0, BITS)))
+        sections.append(model.Section(unit, unit, unit, model.Node(c, gm / q, BITS), model.Node(c, 0.0, BITS),
+                                      gm_damping=model.Transconductance(gm / q)))
     return model.Filter(tuple(sections), model.Buffer(1.0))
 
 
@@ -104,3 +105,19 @@ def test_interpolation_returns_each_corner_at_its_point():
         assert blended.sections[0].gm_in.gm == pytest.approx(corners[name].sections[0].gm_in.gm, rel=1e-9)
     middle = yieldmc.interpolate(corners, centre, (0.0, 0.0))
     assert middle.sections[1].gm_forward.gm == pytest.approx(GM)
+
+
+def test_offset_of_a_die_follows_each_cells_sigma():
+    base = ideal_filter()
+    gains = model.offset_gains(base)
+    quiet = {"gm": 0.0, "gmq1": 0.0, "gmq2": 0.0, "buffer": 0.0}
+    assert yieldmc.offset_mv(base, quiet, np.random.default_rng(3)) == 0.0
+    # the buffer alone: its gain times its own draw
+    draw = np.random.default_rng(3).normal(0.0, 2.0)
+    only_buffer = yieldmc.offset_mv(base, {**quiet, "buffer": 2.0}, np.random.default_rng(3))
+    assert only_buffer == pytest.approx(gains["buffer"] * draw)
+    # a population of dies scatters by the model's own output sigma
+    sigmas = {"gm": 1.0, "gmq1": 1.0, "gmq2": 0.5, "buffer": 1.5}
+    generator = np.random.default_rng(5)
+    dies = [yieldmc.offset_mv(base, sigmas, generator) for _ in range(4000)]
+    assert np.std(dies) == pytest.approx(model.output_offset_sigma(base, sigmas), rel=0.05)
