@@ -79,7 +79,8 @@ Plan review
      - A two-tone trim estimated from code 16 picks code 26 where the sweep picks 29.
      - blocker for the trim procedure
      - Five-step successive approximation on the 50 MHz to 10 MHz gain ratio.
-     - ``trim_procedure``, third release, pending.
+     - ``trim_procedure`` 0 codes at ss_cold and 1 code at ff_hot, where the five steps end on the last
+       code at or above 50 MHz (code 30) and the sweep picks code 31.
    * - 11
      - The offset allocation ignored PMOS matching.
      - major
@@ -139,10 +140,10 @@ A second reading of the plan raised four cases. Each was run on the shortest ben
        first, and the boost pulse is 52.5 ns wide after each gap in the bias testbench.
    * - B
      - The model agreement row can pass with a wrong model, because each side trims to its own code.
-     - not built yet
-     - The third-release model bench must evaluate the model at the code that the transistor trim search
-       picked and report the difference in chosen code. The rule stands in the pending row of
-       ``model_agreement``.
+     - fixed
+     - The model bench evaluates the model at the code that the transistor trim search picked and prints
+       the difference of the model's own code as ``code_difference``.
+     - ``model_agreement`` and ``code_difference`` at every corner, see the model notes.
    * - C
      - A wake figure sampled at one instant passes a filter that is still ringing.
      - fixed
