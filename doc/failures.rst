@@ -203,6 +203,39 @@ Standard-width resistor in the extraction
    held two more resistors than the netlist. The bench now finds the wrappers of the standard widths and
    checks their inner element.
 
+Third release
+-------------
+
+Figures in this part are from the schematic with the first section extracted, in the model, trim and
+loop benches at the corner named.
+
+Model transconductors at VCM
+   The model missed the transistors by 3.15% at ff_hot and 1.02% at ss_cold, and agreed within 0.25% at
+   27 C. The transconductor bench held every cell at VCM, while the common-mode loops leave the nodes about
+   60 mV below VCM at ss_cold and 85 mV above it at ff_hot, so Gm and its excess delay were taken at the
+   wrong bias. Each cell is now held at its own input, output and CMC levels from the filter's operating
+   point in the same run: 0.19%, 0.05% and 0.38%.
+
+Operating point from zero
+   Every operating point of the whole filter stepped gmin from zero, about 7 to 10 s and 3900 iterations,
+   so a 32-code trim took over five minutes. The benches now give the first operating point back to
+   ngspice as nodesets, and each later one takes a fraction of a second (trim bench at tt: 5 min 22 s to
+   1 min 7 s).
+
+Two-point tone sweep
+   ``ac lin 2`` between the two test tones returned one point in ngspice 45, and the trim bench's frequency
+   check stopped the first run. The tones are now the ends of a three-point sweep.
+
+Gm delay fit
+   Fitting the phase relative to the 1 MHz point read the excess delay 2% low, which a unit test caught.
+   The fit uses the absolute phase.
+
+Loop bench off its working point
+   At fast, cold devices with 1.62 V the cut filter's operating point had a common mode 0.25 V or more from
+   VCM. The loop bench now restarts from the end of a power-up transient when the plain operating point
+   is not valid: phase margins 72.5 to 89.6 deg there. With slow devices and low passives the Y loops
+   still read as positive feedback at DC after that start (phase -180 deg at 1 kHz), which is open.
+
 Missed limits
 -------------
 
