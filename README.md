@@ -12,8 +12,9 @@ down between bursts and settles within 200 ns of each enable.
 
 The circuits are hand-written SPICE on the PDK under `$PDK_ROOT/sky130A`. This release holds the whole
 filter at transistor level at every corner and over mismatch, with the first section drawn by a
-`klayout.db` script and simulated from its extraction. The Python model, the production trim and the
-datasheet follow in the next release, and everything not yet built or met is listed in `signoff/pending`.
+`klayout.db` script and simulated from its extraction, a Python model built from block benches at each
+corner, the production trim procedure and the datasheet (`doc/datasheet.rst`). Everything not met is
+listed in `signoff/pending`.
 
 Block diagram
 -------------
@@ -141,7 +142,8 @@ is on the pending list, which `signoff/pending` keeps with the figure and reason
 | Bench | Kind | Figures |
 |---|---|---|
 | `response` | command, trimmed AC | `fc_error_pct`, `deviation_db`, `stopband_db` |
-| `trim` | command, AC of all 32 codes at 27 C | `step_max_pct`, `fc_code0_mhz`, `fc_code31_mhz` |
+| `trim` | command, AC of all 32 codes at 27 C, then the production trim | `step_max_pct`, `fc_code0_mhz`, `fc_code31_mhz`, `procedure_error_codes` |
+| `model` | command, block benches, the model and the transistor trim | `fc_error_pct` (model against transistors at the transistor code), `code_difference`, the model's `step_max_pct`, `noise_uv` |
 | `noise` | command, trimmed `.noise` | `noise_uv` from 1 to 100 MHz |
 | `distortion` | command, trimmed transient | `hd3_dbc` at 10 MHz, 300 mVpp differential |
 | `cmfb` | command, loop gain by Tian's injection | `phase_margin_deg` of the four common-mode loops, `vcm_phase_margin_deg` of the VCM replica loop |
@@ -151,16 +153,23 @@ is on the pending list, which `signoff/pending` keeps with the figure and reason
 | `offset` | deck `benches/offset.sp`, 30 mismatch samples | `offset_mv`, `offset_trimmed_mv` |
 | `gm` | deck `benches/gm.sp`, unit cell with the real bias | `gm_us`, `gm_r` (Gm times one degeneration resistor measured in the same run) |
 | `startup` | deck `benches/startup.sp` | `startup_ns` from an enable edge and from a 10 us supply ramp |
+| `celloffset` | deck `benches/celloffset.sp`, no row | input offset of each cell type, for the model's offset over mismatch samples |
 
 The project's own rows are `gm_tracking` (Gm R within 1% of typical at every corner), `gm_reference_sigma`
 (sigma/mean of Gm R over 30 mismatch samples at most 0.5%), `vcm_stability` (at least 45 degrees),
-`response_corners` (the response row at every corner) and three rows at ff, 85 C and 1.62 V, where the
-load stack has the least headroom.
+`response_corners` (the response row at every corner), `trim_step_model` (the model's largest trim step)
+and three rows at ff, 85 C and 1.62 V, where the load stack has the least headroom.
 
 The command benches are in `espgmc/benches.py` and `espgmc/loops.py`. Each loads the filter once into an
 in-process ngspice session (`espgmc/session.py`) and includes from `circuits/` only the cells that sign-off
-does not supply. The trimmed benches run the trim search at 27 C (AC of every code, the code nearest 50 MHz
-is kept) and then measure at the corner temperature. The loop bench cuts each CMFB output (in a drawn
+does not supply. The trimmed benches run the trim search at 27 C, which finds the code nearest 50 MHz from
+a few codes (codes 0 and 31, then interpolation and bisection on 1/fc, the nearer of the last two
+neighbours; all 32 if the codes visited do not fall with code), and then measure at the corner temperature.
+The first operating point is given back to ngspice as nodesets, so later ones start near the answer. The
+`trim` bench sweeps all 32 codes and runs the production trim (`espgmc/trim.py`, `doc/trim.rst`). The
+`model` bench (`espgmc/blocks.py`, `espgmc/model.py`, `doc/model.rst`) measures every transconductor at its
+own levels in the filter, each node's admittance per trim bit and the buffer, builds the model at 27 C and
+at the corner temperature, and compares it with the transistor filter at the transistor's trimmed code. The loop bench cuts each CMFB output (in a drawn
 section, at the transistors that drive the CMC net) and the replica gate of the bias. The noise bench
 checks in the simulator that every kit resistor is noisy and adds thermal noise for any that is not; the
 combined models that sign-off loads give `res_high_po` its noise, so none is added today. The wake figure
@@ -169,11 +178,19 @@ is the largest deviation from the final value over 200 ns to 2 us after each of 
 start-up figure reads 10000 when the reference is below a fifth of its typical value.
 
 Planted faults, each a patch applied to a copy: `tests/faults/bias_no_startup.patch` cuts the start-up
-coupling of the beta multiplier and must fail `bias_startup`; `tests/faults/trim_unit_off_bus.patch`
-leaves one unit of the largest trim bit off its top-plate strap in the layout script and must fail LVS.
+coupling of the beta multiplier and must fail `bias_startup`; `tests/faults/trim_msb_extra_units.patch`
+copies four more units into the largest trim bit of one side and must fail `trim_step_model` through the
+model's node-capacitance bench; `tests/faults/trim_unit_off_bus.patch` leaves one unit of the largest trim
+bit off its top-plate strap in the layout script and must fail LVS.
 
 `make crossings` runs the shortest bench of each block once at the crossings of the specification's
 ranges (`crossings/espgmc_crossings.toml`, outside CI); the figures are recorded in `doc/design.rst`.
+Outside CI as well, `make model-runs` runs the model bench at tt, ss_cold, ff_hot and the two
+transistor-against-passive crossings with the model built at 0, 27 and 85 C, and the gm and celloffset
+benches over 30 mismatch samples. `make code-sweep` writes every code at every corner and temperature
+(`doc/code_sweep.csv`, `doc/plots/code_sweep.png`) and `make trim-yield` the yield over 10,000 Monte Carlo
+samples of each population (`doc/trim_yield.csv`, `doc/plots/trim_yield.png`). `make twotone` compares the
+trim's AC tone gains with a two-tone transient, and `make hd3-sweep` records HD3 against input amplitude.
 
 Use
 ---
@@ -195,6 +212,9 @@ the last whole run.
 Documents
 ---------
 
+- `doc/datasheet.rst`: the reference manual of the IP.
 - `doc/design.rst`: bias lines, reference devices, capacitance and trim budget, layout, crossing runs.
+- `doc/model.rst`: the model's equations, block benches and agreement.
+- `doc/trim.rst`: the production trim procedure and its measurement in simulation.
 - `doc/design_review.rst`: findings of the plan review and the run that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
