@@ -18,7 +18,15 @@ CROSSING_BENCHES := gm startup cmfb trim dc
 CROSSING_CORNERS := ss_hot_low ff_cold_low ff_hot_low ss_rc_low ff_rc_high
 CROSSING_JOBS ?= $(JOBS)
 
-.PHONY: all typical test pytest signoff venv plots layout layout-png crossings clean
+WHOLE_RUN ?= build/signoff/espgmc
+PLOT_RUNS ?= $(WHOLE_RUN)
+TABLE_RUNS ?= $(WHOLE_RUN)
+HD3_CSV := doc/hd3_sweep.csv
+HD3_AMPLITUDES := 100,200,300,400,500
+HD3_CORNERS := tt:1.8 ss_cold:1.62 ff_hot:1.98
+HD3_JOBS ?= 2
+
+.PHONY: all typical test pytest signoff venv plots layout layout-png crossings hd3-sweep datasheet-tables clean
 
 all: typical
 
@@ -62,7 +70,22 @@ crossings: $(PYTHON) $(LAYOUT)
 		-j $(CROSSING_JOBS) --out build/crossings/run | tee build/crossings/figures.txt
 
 plots: $(PYTHON)
-	$(PYTHON) -m espgmc.plots doc/plots
+	$(PYTHON) -m espgmc.plots doc/plots $(addprefix --run ,$(PLOT_RUNS)) --hd3 $(HD3_CSV)
+
+# distortion against tone amplitude, outside CI; the corner's own supply also
+# stands in for the 1.62 V row, which would otherwise double the runs
+hd3-sweep: $(PYTHON) $(LAYOUT)
+	@for pair in $(HD3_CORNERS); do \
+		corner=$${pair%%:*}; vdd=$${pair##*:}; \
+		signoff sim $(CONFIG) distortion --corner $$corner --at tone_mvpp=$(HD3_AMPLITUDES) --at vdd=$$vdd \
+			-j $(HD3_JOBS) --out build/hd3/$$corner || exit 1; \
+	done
+	$(PYTHON) -m espgmc.sheet hd3 $(HD3_CSV) $(foreach pair,$(HD3_CORNERS),build/hd3/$(firstword $(subst :, ,$(pair)))) \
+		--command "make hd3-sweep: signoff sim $(CONFIG) distortion --corner CORNER --at tone_mvpp=$(HD3_AMPLITUDES) --at vdd=VDD for CORNER:VDD in $(HD3_CORNERS)"
+	$(PYTHON) -m espgmc.plots doc/plots --hd3 $(HD3_CSV) --only hd3
+
+datasheet-tables: $(PYTHON)
+	$(PYTHON) -m espgmc.sheet tables doc/characteristics.rst $(TABLE_RUNS) --command "make datasheet-tables"
 
 clean:
 	rm -rf build spec

@@ -168,6 +168,7 @@ def run_noise(filt):
     freq = filt.spice.vector(f"{plot}.frequency").real
     density = filt.spice.vector(f"{plot}.onoise_spectrum").real
     share = resnoise.resistor_noise(filt.spice, filt.spice.latest_plot("Integrated Noise"), resistors)
+    save("noise.txt", [freq, density], "frequency_hz density_v_per_rthz")
     return {
         "trim_code": code,
         "measure_temp_c": temp,
@@ -180,6 +181,13 @@ def run_noise(filt):
 
 def run_distortion(filt):
     code, _ = trim_search(filt)
+
+    # tone amplitude sweep (make hd3-sweep), specification's 300 mVpp otherwise
+    tone_mvpp = float(os.environ.get("SIGNOFF_TONE_MVPP", 4000 * TONE_AMPLITUDE))
+    amplitude = tone_mvpp / 4000
+    filt.spice.command(f"alter @vip[sin] = [ 1.0 {amplitude:g} {TONE_HZ:g} ]")
+    filt.spice.command(f"alter @vin[sin] = [ 1.0 {-amplitude:g} {TONE_HZ:g} ]")
+
     periods = 20
     start = 300e-9
     stop = start + periods / TONE_HZ
@@ -187,9 +195,11 @@ def run_distortion(filt):
     filt.check_bias(analysis=None)
     time = filt.spice.vector("time").real
     out = filt.spice.vector("v(outp)").real - filt.spice.vector("v(outn)").real
+    source = filt.spice.vector("v(sp)").real - filt.spice.vector("v(sn)").real
     return {
         "trim_code": code,
         "measure_temp_c": temp,
+        "tone_mvpp": 1e3 * measure.tone_vpp(time, source, TONE_HZ, periods=periods, t_start=start),
         "hd3_dbc": measure.hd3_dbc(time, out, TONE_HZ, periods=periods, t_start=start),
     }
 

@@ -212,8 +212,8 @@ def nearest_code(fc_by_code, target=50e6):
 
 # distortion
 
-def hd3_dbc(t, v, f0, periods=20, t_start=300e-9, samples_per_period=64):
-    """Third harmonic against the fundamental from a coherent FFT of exactly `periods` periods."""
+def _coherent_spectrum(t, v, f0, periods, t_start, samples_per_period):
+    """Magnitude spectrum of exactly `periods` periods, resampled on a uniform grid."""
     t, v = _pair(t, v, "t", "v")
     if f0 <= 0 or periods < 1:
         raise ValueError("f0 and periods must be positive")
@@ -234,10 +234,21 @@ def hd3_dbc(t, v, f0, periods=20, t_start=300e-9, samples_per_period=64):
     grid = t_start + np.arange(count) * (period / samples_per_period)
     samples = np.interp(grid, t, v)
     spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
-    fundamental = spectrum[periods]
-    if fundamental <= 1e-12 * max(np.max(np.abs(samples)), 1e-30):
+    if spectrum[periods] <= 1e-12 * max(np.max(np.abs(samples)), 1e-30):
         raise ValueError("no fundamental in the record")
-    return 20.0 * math.log10(max(spectrum[3 * periods], 1e-300) / fundamental)
+    return spectrum, count
+
+
+def hd3_dbc(t, v, f0, periods=20, t_start=300e-9, samples_per_period=64):
+    """Third harmonic against the fundamental from a coherent FFT of exactly `periods` periods."""
+    spectrum, _ = _coherent_spectrum(t, v, f0, periods, t_start, samples_per_period)
+    return 20.0 * math.log10(max(spectrum[3 * periods], 1e-300) / spectrum[periods])
+
+
+def tone_vpp(t, v, f0, periods=20, t_start=300e-9, samples_per_period=64):
+    """Peak-to-peak amplitude of the fundamental alone."""
+    spectrum, count = _coherent_spectrum(t, v, f0, periods, t_start, samples_per_period)
+    return 4.0 * spectrum[periods] / count
 
 
 # noise

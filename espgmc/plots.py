@@ -1,5 +1,6 @@
-"""Datasheet plots from the run folders of the last whole sign-off run."""
+"""Datasheet plots from sign-off run folders."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -9,58 +10,154 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import measure
+from . import measure, sheet
 
-RUNS = Path("build/signoff/espgmc/spec")
+WHOLE_RUN = Path("build/signoff/espgmc")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+WAKE_BAND_PCT = 2.0
 
 
-def finish(figure, axis, path, **labels):
+class Runs:
+    """Run folders searched last first, so a later run replaces an earlier one bench by bench."""
+
+    def __init__(self, folders):
+        self.folders = [Path(folder) for folder in folders]
+        self.used = {}
+
+    def files(self, bench, name):
+        for folder in reversed(self.folders):
+            paths = {corner: folder / "spec" / bench / corner / name for corner in CORNERS}
+            if all(path.is_file() for path in paths.values()):
+                self.used[bench] = folder
+                return paths
+        raise sheet.SheetError(f"no run holds {name} of bench {bench} at {', '.join(CORNERS)}")
+
+    def caption(self, bench):
+        folder = self.used[bench]
+        return f"{sheet.describe_run(folder)}, {sheet.netlist_source(folder, bench)}"
+
+
+def table(path, columns):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as failure:
+        raise sheet.SheetError(f"{path}: {failure}") from None
+    if data.shape[0] < 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise sheet.SheetError(f"{path}: expected {columns} finite columns, got shape {data.shape}")
+    return data.T
+
+
+def finish(figure, path, note):
+    figure.text(0.01, 0.005, note, fontsize=6, color="0.4", va="bottom")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def label(axis, **labels):
     axis.set(**labels)
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    axis.legend(fontsize=8)
 
 
-def response(target):
-    freq, gain = np.loadtxt(RUNS / "response/tt/response.txt", unpack=True)
-    reference = np.interp(1e6, freq, gain)
+def response(runs, target):
     figure, axis = plt.subplots(figsize=(6, 4))
-    axis.semilogx(freq / 1e6, 20 * np.log10(gain / reference), label="trimmed filter, tt")
-    axis.semilogx(freq / 1e6, measure.butterworth_db(freq), "--", label="ideal 50 MHz Butterworth")
-    finish(figure, axis, target / "response_tt.png", xlabel="frequency (MHz)",
-           ylabel="gain re 1 MHz (dB)", ylim=(-60, 5), xlim=(1, 1000))
+    for corner, path in runs.files("response", "response.txt").items():
+        freq, gain = table(path, 2)
+        reference = np.interp(1e6, freq, gain)
+        axis.semilogx(freq / 1e6, 20 * np.log10(gain / reference), label=f"trimmed filter, {corner}")
+    freq = np.logspace(5, 9, 400)
+    axis.semilogx(freq / 1e6, measure.butterworth_db(freq), "k--", linewidth=1, label="ideal 50 MHz Butterworth")
+    label(axis, xlabel="frequency (MHz)", ylabel="gain re 1 MHz (dB)", ylim=(-60, 5), xlim=(1, 1000))
+    finish(figure, target / "response.png", runs.caption("response"))
 
 
-def trim(target):
+def trim(runs, target):
     figure, axis = plt.subplots(figsize=(6, 4))
-    for corner in CORNERS:
-        code, fc = np.loadtxt(RUNS / f"trim/{corner}/trim.txt", unpack=True)
+    for corner, path in runs.files("trim", "trim.txt").items():
+        code, fc = table(path, 2)
         axis.plot(code, fc / 1e6, "o-", markersize=3, label=corner)
     axis.axhline(50, color="k", linewidth=0.8)
-    finish(figure, axis, target / "trim.png", xlabel="trim code",
-           ylabel="-3 dB frequency at 27 C (MHz)")
+    label(axis, xlabel="trim code", ylabel="-3 dB frequency at 27 C (MHz)")
+    finish(figure, target / "trim.png", runs.caption("trim"))
 
 
-def wake(target):
+def noise(runs, target):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner, path in runs.files("noise", "noise.txt").items():
+        freq, density = table(path, 2)
+        total = measure.integrated_noise_uv(freq, density)
+        axis.loglog(freq / 1e6, density * 1e9, label=f"{corner}, {total:.0f} uV from 1 to 100 MHz")
+    label(axis, xlabel="frequency (MHz)", ylabel="differential output noise (nV/rtHz)")
+    finish(figure, target / "noise.png", runs.caption("noise"))
+
+
+def wake(runs, target):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner, path in runs.files("wake", "wake.txt").items():
+        time, out, _, enable = table(path, 4)
+        edge = time[np.flatnonzero(enable > enable.max() / 2)[0]]
+        final = measure.window_average(time, out, edge + 1.8e-6, edge + 1.95e-6)
+        window = (time >= edge - 20e-9) & (time <= edge + 400e-9)
+        shown = (time[window] - edge) * 1e9
+        upper.plot(shown, out[window] * 1e3, label=corner)
+        lower.plot(shown, 100 * (out[window] / final - 1), label=corner)
+    for axis in (upper, lower):
+        axis.axvline(200, color="k", linewidth=0.8)
+    lower.axhspan(-WAKE_BAND_PCT, WAKE_BAND_PCT, color="0.85")
+    label(upper, ylabel="differential output (mV)")
+    label(lower, xlabel="time after the first enable (ns)", ylabel="error from final (%)", ylim=(-10, 10))
+    finish(figure, target / "wake.png", runs.caption("wake"))
+
+
+def hd3(path, target):
+    command, points = sheet.read_hd3(path)
     figure, axis = plt.subplots(figsize=(6, 4))
     for corner in CORNERS:
-        time, out, _, enable = np.loadtxt(RUNS / f"wake/{corner}/wake.txt", unpack=True)
-        edge = time[np.flatnonzero(enable > enable.max() / 2)[0]]
-        window = (time >= edge - 20e-9) & (time <= edge + 400e-9)
-        axis.plot((time[window] - edge) * 1e9, out[window] * 1e3, label=corner)
-    axis.axvline(200, color="k", linewidth=0.8)
-    finish(figure, axis, target / "wake.png", xlabel="time after enable (ns)",
-           ylabel="differential output (mV)")
+        chosen = [point for point in points if point["corner"] == corner]
+        if not chosen:
+            raise sheet.SheetError(f"{path}: no points at {corner}")
+        axis.plot([point["tone_mvpp"] for point in chosen], [point["hd3_dbc"] for point in chosen],
+                  "o-", markersize=3, label=corner)
+    axis.axhline(-40, color="k", linewidth=0.8)
+    axis.axhline(-50, color="k", linewidth=0.8, linestyle=":")
+    axis.axvline(300, color="0.5", linewidth=0.8)
+    label(axis, xlabel="differential input at 10 MHz (mVpp)", ylabel="HD3 (dBc)")
+    finish(figure, target / "hd3.png", f"{command}, schematic, first section extracted")
+
+
+def write_captions(runs, hd3_path, target):
+    lines = [".. generated by make plots (python3 -m espgmc.plots), do not edit", ""]
+    for bench in sorted(runs.used):
+        lines.append(f".. |{bench}-run| replace:: {runs.caption(bench)}")
+    if hd3_path:
+        command, _ = sheet.read_hd3(hd3_path)
+        lines.append(f".. |hd3-run| replace:: ``{command}``, schematic, first section extracted")
+    (target / "runs.rst").write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    target = Path(argv[0] if argv else "doc/plots")
+    parser = argparse.ArgumentParser(prog="python3 -m espgmc.plots")
+    parser.add_argument("target", nargs="?", default="doc/plots")
+    parser.add_argument("--run", action="append", help="run folder, later ones first (default: the last whole run)")
+    parser.add_argument("--hd3", help="CSV of make hd3-sweep")
+    parser.add_argument("--only", choices=["hd3"], help="draw this plot alone")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    target = Path(args.target)
     target.mkdir(parents=True, exist_ok=True)
-    for plot in (response, trim, wake):
-        plot(target)
+    runs = Runs(args.run or [WHOLE_RUN])
+    try:
+        if args.only == "hd3":
+            hd3(args.hd3, target)
+            return 0
+        for plot in (response, trim, noise, wake):
+            plot(runs, target)
+        if args.hd3:
+            hd3(args.hd3, target)
+        write_captions(runs, args.hd3, target)
+    except (sheet.SheetError, ValueError) as failure:
+        print(f"plots: {failure}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -66,3 +66,22 @@ def test_nan_raises():
     v[100] = np.nan
     with pytest.raises(ValueError, match="NaN"):
         measure.hd3_dbc(t, v, F0)
+
+
+def test_tone_amplitude():
+    # amplitude 0.2 V, so 0.4 Vpp, with a harmonic and an offset that must not count
+    t, v = record(-20.0, hd2_dbc=-25.0)
+    assert measure.tone_vpp(t, v, F0) == pytest.approx(0.4, rel=1e-3)
+    assert measure.tone_vpp(t, 0.5 * v, F0) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_tone_amplitude_flat_raises():
+    t = np.linspace(0, 2.4e-6, 30001)
+    with pytest.raises(ValueError, match="no fundamental"):
+        measure.tone_vpp(t, np.full_like(t, 0.9), F0)
+
+
+def test_tone_amplitude_short_record_raises():
+    t, v = record(-45.0, stop=2.2e-6)
+    with pytest.raises(ValueError, match="needs"):
+        measure.tone_vpp(t, v, F0)
