@@ -170,10 +170,12 @@ def describe_run(run):
     if report.is_file():
         details = read_report(report)
         return f"whole sign-off run in ``{run}`` (signoff {details['version']}, verdict {details['verdict']})"
-    corners = sorted({path.name for path in (run / "spec").glob("*/*") if path.is_dir()})
-    if not corners:
+    benches = sorted(path.name for path in (run / "spec").glob("*") if path.is_dir())
+    corners = {path.name.split("_tone_")[0].split("_vdd_")[0] for path in (run / "spec").glob("*/*") if path.is_dir()}
+    if not benches or not corners:
         raise SheetError(f"{run}: no bench runs under spec/")
-    return f"``signoff sim`` run in ``{run}`` ({', '.join(corners)})"
+    corners = sorted(corners, key=_corner_order)
+    return f"``signoff sim`` run of {', '.join(benches)} in ``{run}`` at {', '.join(corners)}"
 
 
 def changed_inputs(report, root=Path(".")):
@@ -304,7 +306,10 @@ def characteristics(config, runs):
             table = read_status(run / "spec" / "table.md")
             status = {row["name"]: table[row["about"]] for row in rows if row.get("about") in table}
         for row in rows:
-            found = [entry for entry in values if entry["row"] == row["name"]]
+            # a signoff sim with --corner runs a row at corners that the row itself leaves out
+            corners = row.get("corners")
+            found = [entry for entry in values if entry["row"] == row["name"]
+                     and (not corners or split_where(entry["where"])[0] in corners)]
             if found:
                 held[row["name"]] = (number, run, found, status.get(row["name"], "not measured"))
     users, internal, missing = [], [], []

@@ -20,3 +20,12 @@ figure = "noise.noise_uv"
 max = 400
 unit = "uV"
 about = "Output noise"
+
+[[spec]]
+name = "power"
+figure = "wake.power_mw"
+max = 10
+unit = "mW"
+about = "Enabled power"
+corners = ["tt"]
+reason = "typical only"

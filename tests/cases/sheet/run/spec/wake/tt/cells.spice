@@ -1,0 +1,2 @@
+.subckt espgmc_gm a b
+.ends

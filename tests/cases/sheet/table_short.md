@@ -1,0 +1,3 @@
+| Row | Limit | Status |
+|---|---|---|
+| Output noise | at most 400 |
