@@ -48,27 +48,30 @@ def table(path, columns):
 
 
 def finish(figure, path, note):
-    figure.text(0.01, 0.005, note, fontsize=6, color="0.4", va="bottom")
+    figure.text(0.01, 0.005, note.replace("``", ""), fontsize=6, color="0.4", va="bottom")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=80)
     plt.close(figure)
 
 
-def label(axis, **labels):
+def label(axis, legend=True, **labels):
     axis.set(**labels)
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
+    if legend:
+        axis.legend(fontsize=8)
 
 
 def response(runs, target):
-    figure, axis = plt.subplots(figsize=(6, 4))
+    figure, (axis, error) = plt.subplots(2, 1, figsize=(6, 5), sharex=True, height_ratios=(2, 1))
     for corner, path in runs.files("response", "response.txt").items():
         freq, gain = table(path, 2)
-        reference = np.interp(1e6, freq, gain)
-        axis.semilogx(freq / 1e6, 20 * np.log10(gain / reference), label=f"trimmed filter, {corner}")
+        gain_db = 20 * np.log10(gain / np.interp(1e6, freq, gain))
+        axis.semilogx(freq / 1e6, gain_db, label=f"trimmed filter, {corner}")
+        error.semilogx(freq / 1e6, gain_db - measure.butterworth_db(freq))
     freq = np.logspace(5, 9, 400)
     axis.semilogx(freq / 1e6, measure.butterworth_db(freq), "k--", linewidth=1, label="ideal 50 MHz Butterworth")
-    label(axis, xlabel="frequency (MHz)", ylabel="gain re 1 MHz (dB)", ylim=(-60, 5), xlim=(1, 1000))
+    label(axis, ylabel="gain re 1 MHz (dB)", ylim=(-60, 5), xlim=(1, 1000))
+    label(error, legend=False, xlabel="frequency (MHz)", ylabel="from ideal (dB)", ylim=(-3, 3))
     finish(figure, target / "response.png", runs.caption("response"))
 
 
@@ -106,7 +109,7 @@ def wake(runs, target):
         axis.axvline(200, color="k", linewidth=0.8)
     lower.axhspan(-WAKE_BAND_PCT, WAKE_BAND_PCT, color="0.85")
     label(upper, ylabel="differential output (mV)")
-    label(lower, xlabel="time after the first enable (ns)", ylabel="error from final (%)", ylim=(-10, 10))
+    label(lower, legend=False, xlabel="time after the first enable (ns)", ylabel="error from final (%)", ylim=(-10, 10))
     finish(figure, target / "wake.png", runs.caption("wake"))
 
 
@@ -116,14 +119,18 @@ def hd3(path, target):
     for corner in CORNERS:
         chosen = [point for point in points if point["corner"] == corner]
         if not chosen:
-            raise sheet.SheetError(f"{path}: no points at {corner}")
+            continue
         axis.plot([point["tone_mvpp"] for point in chosen], [point["hd3_dbc"] for point in chosen],
                   "o-", markersize=3, label=corner)
     axis.axhline(-40, color="k", linewidth=0.8)
     axis.axhline(-50, color="k", linewidth=0.8, linestyle=":")
     axis.axvline(300, color="0.5", linewidth=0.8)
     label(axis, xlabel="differential input at 10 MHz (mVpp)", ylabel="HD3 (dBc)")
-    finish(figure, target / "hd3.png", f"{command}, schematic, first section extracted")
+    finish(figure, target / "hd3.png", f"{command}, {sources(points)}")
+
+
+def sources(points):
+    return " and ".join(dict.fromkeys(point["source"] for point in points))
 
 
 def write_captions(runs, hd3_path, target):
@@ -131,8 +138,8 @@ def write_captions(runs, hd3_path, target):
     for bench in sorted(runs.used):
         lines.append(f".. |{bench}-run| replace:: {runs.caption(bench)}")
     if hd3_path:
-        command, _ = sheet.read_hd3(hd3_path)
-        lines.append(f".. |hd3-run| replace:: ``{command}``, schematic, first section extracted")
+        command, points = sheet.read_hd3(hd3_path)
+        lines.append(f".. |hd3-run| replace:: ``{command}``, {sources(points)}")
     (target / "runs.rst").write_text("\n".join(lines) + "\n")
 
 

@@ -404,7 +404,8 @@ def hd3_points(runs):
                 raise SheetError(f"{folder}/command.log: no {', '.join(sorted(missing))}")
             points.append({"corner": folder.name.split("_tone_")[0].split("_vdd_")[0],
                            "tone_mvpp": figures["tone_mvpp"], "hd3_dbc": figures["hd3_dbc"],
-                           "trim_code": int(figures["trim_code"]), "run": str(folder)})
+                           "trim_code": int(figures["trim_code"]), "run": str(folder),
+                           "source": netlist_source(run, "distortion")})
     return sorted(points, key=lambda point: (_corner_order(point["corner"]), point["tone_mvpp"]))
 
 
@@ -412,7 +413,7 @@ def write_hd3(path, runs, command):
     points = hd3_points(runs)
     with open(path, "w", newline="") as handle:
         handle.write(f"# {command}\n")
-        writer = csv.DictWriter(handle, ["corner", "tone_mvpp", "hd3_dbc", "trim_code", "run"])
+        writer = csv.DictWriter(handle, ["corner", "tone_mvpp", "hd3_dbc", "trim_code", "source", "run"])
         writer.writeheader()
         for point in points:
             writer.writerow(point | {"tone_mvpp": f"{point['tone_mvpp']:.1f}", "hd3_dbc": f"{point['hd3_dbc']:.2f}"})
@@ -430,9 +431,11 @@ def read_hd3(path):
     for number, entry in enumerate(reader, start=3):
         try:
             points.append({"corner": entry["corner"], "tone_mvpp": float(entry["tone_mvpp"]),
-                           "hd3_dbc": float(entry["hd3_dbc"])})
+                           "hd3_dbc": float(entry["hd3_dbc"]), "source": entry["source"] or None})
         except (KeyError, TypeError, ValueError):
-            raise SheetError(f"{path} line {number}: not corner, tone_mvpp, hd3_dbc") from None
+            raise SheetError(f"{path} line {number}: not corner, tone_mvpp, hd3_dbc, source") from None
+        if points[-1]["source"] is None:
+            raise SheetError(f"{path} line {number}: no source")
     if not points:
         raise SheetError(f"{path}: no points")
     return lines[0][2:], points

@@ -138,3 +138,21 @@ def test_hd3_csv(tmp_path):
         sheet.read_hd3(CASES / "hd3_uncommented.csv")
     with pytest.raises(sheet.SheetError, match="not found"):
         sheet.read_hd3(tmp_path / "none.csv")
+    with pytest.raises(sheet.SheetError, match="line 3"):
+        sheet.read_hd3(CASES / "hd3_sourceless.csv")
+
+
+def test_hd3_csv_round_trip(tmp_path):
+    run = tmp_path / "run"
+    for corner, tone, hd3 in [("ss_cold", 500.0, -38.2), ("tt", 300.0, -46.6), ("tt", 100.0, -66.6)]:
+        folder = run / "spec" / "distortion" / f"{corner}_tone_mvpp_{tone}_vdd_1.8"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"trim_code = 12\ntone_mvpp = {tone - 0.01}\nhd3_dbc = {hd3}\n")
+        (folder / "cells.spice").write_text("* espgmc_biquad1, extracted by Magic\n")
+    sheet.write_hd3(tmp_path / "hd3.csv", [run], "make hd3-sweep")
+    command, points = sheet.read_hd3(tmp_path / "hd3.csv")
+    assert command == "make hd3-sweep"
+    assert [(point["corner"], point["tone_mvpp"]) for point in points] == [
+        ("tt", 100.0), ("tt", 300.0), ("ss_cold", 500.0)]
+    assert points[2]["hd3_dbc"] == -38.2
+    assert points[0]["source"] == "schematic, first section extracted"
