@@ -9,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from matplotlib.ticker import FormatStrFormatter
 
 from . import measure, sheet
 
@@ -56,6 +57,12 @@ def finish(figure, path, note):
 
 def label(axis, legend=True, **labels):
     axis.set(**labels)
+    if axis.get_xscale() == "log":
+        axis.xaxis.set_major_formatter(FormatStrFormatter("%g"))
+    # a density spans less than a decade, so its minor ticks carry the labels
+    if axis.get_yscale() == "log":
+        axis.yaxis.set_major_formatter(FormatStrFormatter("%g"))
+        axis.yaxis.set_minor_formatter(FormatStrFormatter("%g"))
     axis.grid(True, which="both", alpha=0.3)
     if legend:
         axis.legend(fontsize=8)

@@ -94,6 +94,11 @@ def read_report(path):
     try:
         report = json.loads(path.read_text())
         items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+        # stretch rows gate nothing and are only noted
+        for note in report["checks"]["spec"].get("notes", []):
+            match = re.match(r"stretch row (\w+), (met|missed)\b", note)
+            if match:
+                items.setdefault(match.group(1), {"name": match.group(1), "status": match.group(2)})
         return {"version": report["version"], "verdict": report["verdict"],
                 "inputs": dict(report.get("inputs", {})), "items": items}
     except (json.JSONDecodeError, KeyError, TypeError) as failure:
@@ -282,7 +287,7 @@ def _corner_order(corner):
 def short_status(text):
     """met, missed or not measured, from signoff's own words."""
     text = text.lower()
-    for word in ("not measured", "missed", "met"):
+    for word in ("not measured", "not judged", "missed", "met"):
         if text.startswith(word):
             return word
     if text in ("pass",):
@@ -308,10 +313,13 @@ def characteristics(config, runs):
         for row in rows:
             # a signoff sim with --corner runs a row at corners that the row itself leaves out
             corners = row.get("corners")
-            found = [entry for entry in values if entry["row"] == row["name"]
-                     and (not corners or split_where(entry["where"])[0] in corners)]
-            if found:
-                held[row["name"]] = (number, run, found, status.get(row["name"], "not measured"))
+            every = [entry for entry in values if entry["row"] == row["name"]]
+            found = [entry for entry in every if not corners or split_where(entry["where"])[0] in corners]
+            # its verdict then covers those corners too, so an earlier run's own is kept
+            judged = len(found) == len(every)
+            if found and (judged or row["name"] not in held):
+                verdict = status.get(row["name"], "not measured") if judged else "not judged"
+                held[row["name"]] = (number, run, found, verdict)
     users, internal, missing = [], [], []
     for row in rows:
         name = row["name"]

@@ -54,7 +54,7 @@ def test_later_run_supplies_a_missing_row():
     assert (noise["status"], noise["run"]) == ("met", "2")
     assert missing == []
     text = sheet.render(CASES / "config.toml", [RUN, CASES / "sim"], "make datasheet-tables")
-    assert "2. ``signoff sim`` run of noise in ``tests/cases/sheet/sim`` at tt, ss_cold, ff_hot" in text
+    assert "2. ``signoff sim`` run of noise, wake in ``tests/cases/sheet/sim`` at tt, ss_cold, ff_hot" in text
 
 
 def test_short_table_row_raises():
@@ -63,9 +63,22 @@ def test_short_table_row_raises():
 
 
 def test_row_keeps_its_own_corners():
-    users, internal, _ = sheet.characteristics(CASES / "config.toml", [RUN])
+    users, internal, _ = sheet.characteristics(CASES / "config.toml", [CASES / "sim"])
     power = by_parameter(users + internal)[("Enabled power", "tt only")]
     assert (power["min"], power["typ"], power["max"]) == ("7.98", "7.98", "7.98")
+    assert power["status"] == "not judged"
+
+
+def test_earlier_verdict_kept_over_a_run_at_other_corners():
+    users, internal, _ = sheet.characteristics(CASES / "config.toml", [RUN, CASES / "sim"])
+    power = by_parameter(users + internal)[("Enabled power", "tt only")]
+    assert (power["status"], power["run"]) == ("met", "1")
+
+
+def test_stretch_verdict_from_the_notes():
+    users, internal, _ = sheet.characteristics(CASES / "config.toml", [RUN])
+    stretch = by_parameter(users + internal)[("Enabled power (stretch)", "tt only")]
+    assert (stretch["status"], stretch["limit"]) == ("missed", "≤ 5 (stretch)")
 
 
 def test_rendered_file_says_it_is_generated():

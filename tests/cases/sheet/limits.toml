@@ -29,3 +29,13 @@ unit = "mW"
 about = "Enabled power"
 corners = ["tt"]
 reason = "typical only"
+
+[[spec]]
+name = "power_stretch"
+figure = "wake.power_mw"
+max = 5
+unit = "mW"
+about = "Enabled power (stretch)"
+corners = ["tt"]
+reason = "typical only"
+stretch = true
