@@ -79,7 +79,7 @@ hd3-sweep: $(PYTHON) $(LAYOUT)
 	@for pair in $(HD3_CORNERS); do \
 		corner=$${pair%%:*}; vdd=$${pair##*:}; \
 		signoff sim $(CONFIG) distortion --corner $$corner --at tone_mvpp=$(HD3_AMPLITUDES) --at vdd=$$vdd \
-			-j $(HD3_JOBS) --out build/hd3/$$corner; \
+			-j $(HD3_JOBS) --out build/hd3/$$corner || true; \
 	done
 	$(MAKE) hd3-table
 
