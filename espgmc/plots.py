@@ -133,7 +133,8 @@ def hd3(path, target):
     axis.axhline(-50, color="k", linewidth=0.8, linestyle=":")
     axis.axvline(300, color="0.5", linewidth=0.8)
     label(axis, xlabel="differential input at 10 MHz (mVpp)", ylabel="HD3 (dBc)")
-    finish(figure, target / "hd3.png", f"{command}, {sources(points)}")
+    # the whole command is too wide for the figure, and the CSV keeps it
+    finish(figure, target / "hd3.png", f"{command.split(':')[0]} ({path}), {sources(points)}")
 
 
 def sources(points):
