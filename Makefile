@@ -82,7 +82,8 @@ MODEL_SAMPLES ?= 10000
 
 model-runs: $(MODEL_RUNS)/done
 
-$(MODEL_RUNS)/done: $(PYTHON) $(LAYOUT) $(wildcard circuits/*.spice espgmc/*.py benches/*.sp)
+$(MODEL_RUNS)/done: $(PYTHON) $(LAYOUT) $(wildcard circuits/*.spice benches/*.sp) \
+		espgmc/blocks.py espgmc/benches.py espgmc/model.py espgmc/session.py
 	rm -rf $(MODEL_RUNS) && mkdir -p $(MODEL_RUNS)
 	ESPGMC_MODEL_TEMPS=$(MODEL_TEMPS) signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot \
 		-j $(MODEL_JOBS) --out $(MODEL_RUNS)/corners | tee $(MODEL_RUNS)/corners.txt
@@ -96,12 +97,12 @@ $(MODEL_RUNS)/done: $(PYTHON) $(LAYOUT) $(wildcard circuits/*.spice espgmc/*.py 
 
 code-sweep: $(MODEL_RUNS)/done
 	$(PYTHON) -m espgmc.sweep $(MODEL_RUNS)/corners $(MODEL_RUNS)/crossings \
-		--csv doc/code_sweep.csv --png doc/plots/code_sweep.png | tee doc/code_sweep.txt
+		--csv doc/code_sweep.csv --png doc/plots/code_sweep.png | tee build/code_sweep.txt
 
 trim-yield: $(MODEL_RUNS)/done
 	$(PYTHON) -m espgmc.yieldmc $(MODEL_RUNS)/corners $(MODEL_RUNS)/crossings \
 		--gm $(MODEL_RUNS)/gm --offset $(MODEL_RUNS)/offset --samples $(MODEL_SAMPLES) \
-		--csv doc/trim_yield.csv --png doc/plots/trim_yield.png | tee doc/trim_yield.txt
+		--csv doc/trim_yield.csv --png doc/plots/trim_yield.png | tee build/trim_yield.txt
 
 plots: $(PYTHON)
 	$(PYTHON) -m espgmc.plots doc/plots $(addprefix --run ,$(PLOT_RUNS)) --hd3 $(HD3_CSV)
