@@ -236,6 +236,14 @@ Loop bench off its working point
    is not valid: phase margins 72.5 to 89.6 deg there. With slow devices and low passives the Y loops
    still read as positive feedback at DC after that start (phase -180 deg at 1 kHz), which is open.
 
+Trim reach against the reference's mismatch
+   ``make trim-yield`` found a code within reach on 34.6% of the model's dies at ff_hot and 92.2% at
+   ss_cold, against 100% at tt and 99.9% over the process square. The transistor sweep puts code 31 at
+   49.92 MHz at ff_hot and code 0 at 50.40 MHz at ss_cold, so a reference error of 0.3% (its sigma) moves
+   the end of the bank across 50 MHz, and the model, 0.38% high at ff_hot, sits on the other side. The
+   nearest code then lies within about 0.5% of 50 MHz, and the corner holds 10% from 0 to 85 C on every
+   die, so no row misses. A wider bank needs larger steps or a sixth bit and is not made.
+
 Missed limits
 -------------
 
