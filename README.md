@@ -34,59 +34,52 @@ per side, so omega0 = 2 Gm / C, Q = Gm / Gmq and the DC gain is Gm1 / Gm3.
 Results
 -------
 
-Figures copied from `spec/table.md` of the whole sign-off runs of this release (signoff 1.6c):
-`signoff run signoff/espgmc.toml -j 6`, which simulates the first section from its capacitance-only
-extraction and the rest from the schematic, and `signoff run signoff/espgmc_biquad1.toml -j 3`, which ended
-SIGNOFF PASS with DRC, LVS, extraction and the planted layout fault. The models run ended SIGNOFF FAIL on two
-rows that were then mended and rerun by bench, as the notes below the table say. Corners are tt (27 C,
-1.8 V), ss_cold (ss, 0 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, resistors
-and capacitors low). Rows marked pending are listed with their reasons in `signoff/pending`.
+Figures copied from `spec/table.md` of the CI run of this release (signoff 1.6c, `.ci/run` on a clean
+clone, which runs `signoff run` on both configurations): `signoff/espgmc.toml` ended SIGNOFF OPEN, with the
+first section simulated from its capacitance-only extraction and the rest from the schematic ("on the
+schematic" in the status column below stands for that), and `signoff/espgmc_biquad1.toml` ended SIGNOFF
+PASS with DRC, LVS, extraction and the planted layout fault. Corners are tt (27 C, 1.8 V), ss_cold (ss, 0 C,
+1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, resistors and capacitors low). The two
+model rows compare the Python model with the transistors. Both planted circuit faults were caught.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz | at most 1 | 0.34676 | dB | tt | met on the schematic, first section extracted |
-| Attenuation at 200 MHz relative to 1 MHz, trimmed | at least 40 | 45.751 | dB | ss_cold | met on the schematic, first section extracted |
-| -3 dB corner within 10% of 50 MHz at 0 and 85 C after one trim at 27 C | at most 10 | 4.5704 | % | ss_cold temp=85 | met on the schematic, first section extracted |
-| Differential output within 2% of final 200 ns after enable, 200 mV DC input held | at most 2 | 9.8853 | % | ss_cold | missed on the schematic, first section extracted |
-| Output noise from 1 to 100 MHz, trimmed, from .noise | at most 400 |  | uV |  | not measured |
-| HD3 at 10 MHz for a 300 mVpp differential input, trimmed | at most -40 | -45.415 | dBc | ss_cold | met on the schematic, first section extracted |
-| HD3 at 10 MHz for a 300 mVpp differential input, trimmed (stretch) | at most -50 | -45.415 | dBc | ss_cold | missed on the schematic, first section extracted (stretch) |
-| DC gain from input to buffered output | at least -0.5, at most 0.5 | -0.39141 | dB | ss_cold | met on the schematic, first section extracted |
-| Output offset sigma at trim code 0 | at most 5 | 2.5592 | mV | tt, sigma of 30 samples | met on the schematic, first section extracted |
-| Output offset sigma at trim code 31 | at most 5 | 2.5592 | mV | tt, sigma of 30 samples | met on the schematic, first section extracted |
-| Enabled power at 1.8 V | at most 10 | 7.9809 | mW | tt | met on the schematic, first section extracted |
-| Supply current while powered down, fast corner, 85 C (stretch) | at most 2 | 0.88389 | uA | ff_hot | met on the schematic, first section extracted (stretch) |
-| Largest change of the corner frequency between adjacent trim codes, 27 C | at most 2 | 1.8282 | % | ss_cold | met on the schematic, first section extracted |
-| Corner frequency at trim code 0 (least capacitance) reaches 50 MHz, 27 C | at least 50 | 50.387 | MHz | ss_cold | met on the schematic, first section extracted |
-| Corner frequency at trim code 31 (most capacitance) reaches 50 MHz, 27 C | at most 50 | 49.923 | MHz | ff_hot | met on the schematic, first section extracted |
-| Two-tone production trim lands within one code of the 32-code AC sweep | at most 1 |  | codes |  | not measured |
-| Phase margin of the common-mode feedback loop at the most heavily loaded integrating node | at least 45 | 71.462 | deg | tt | met on the schematic, first section extracted |
-| Bias reference current within 1% of final after enable, from the powered-down state | at most 100 | 76.993 | ns | ss_cold | met on the schematic, first section extracted |
-| Model against transistors on the trimmed corner frequency | at most 2 |  | % |  | not measured |
-| DC gain at the fast corner and 85 C with the supply at 1.62 V | at least -0.5, at most 0.5 | -1.4317 | dB | ff_hot vdd=1.62 | missed on the schematic, first section extracted |
-| -3 dB corner within 10% of 50 MHz at 0 and 85 C after one trim at 27 C, fast corner at 1.62 V | at most 10 | 8.3754 | % | ff_hot temp=85 vdd=1.62 | met on the schematic, first section extracted |
-| HD3 at 10 MHz for a 300 mVpp differential input, trimmed, fast corner and 85 C at 1.62 V | at most -40 | -47.44 | dBc | ff_hot vdd=1.62 | met on the schematic, first section extracted |
-| Phase margin of the VCM replica amplifier loop in the bias block | at least 45 | 79.648 | deg | tt | met on the schematic, first section extracted |
-| Unit transconductance times one degeneration resistor, within 1% of its typical 0.6134 | at least 0.6073, at most 0.6196 | 0.61698 | 1 | ff_hot | met on the schematic, first section extracted |
-| Relative sigma of the unit transconductance times one degeneration resistor over mismatch | at most 0.005 | 0.0032307 | 1 | tt, sigma/mean of 30 samples | met on the schematic, first section extracted |
-| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz, every corner | at most 1 | 1.562 | dB | ss_cold | missed on the schematic, first section extracted |
-| Gain peaking of the first section over its DC gain at the trimmed code, Q of 1.307 within 5% | at least 2.65, at most 3.37 | 2.6891 | dB | ss_cold | met on the extracted layout |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz | at most 1 | 0.34724 | dB | tt | 0.34724 | 0.34724 | met on the schematic |
+| Attenuation at 200 MHz relative to 1 MHz, trimmed | at least 40 | 45.749 | dB | ss_cold | 45.749 | 48.915 | met on the schematic |
+| -3 dB corner within 10% of 50 MHz at 0 and 85 C after one trim at 27 C | at most 10 | 4.482 | % | ss_cold temp=85 | 1.3026 | 4.482 | met on the schematic |
+| Differential output within 2% of final 200 ns after enable, 200 mV DC input held | at most 2 | 1.3107 | % | ss_cold | 0.017375 | 1.3107 | met on the schematic |
+| Output noise from 1 to 100 MHz, trimmed, from .noise | at most 400 | 299.99 | uV | ss_cold | 296.44 | 299.99 | met on the schematic |
+| HD3 at 10 MHz for a 300 mVpp differential input, trimmed | at most -40 | -45.415 | dBc | ss_cold | -47.367 | -45.415 | met on the schematic |
+| HD3 at 10 MHz for a 300 mVpp differential input, trimmed (stretch) | at most -50 | -45.415 | dBc | ss_cold | -47.367 | -45.415 | missed on the schematic (stretch) |
+| DC gain from input to buffered output | at least -0.5, at most 0.5 | -0.39141 | dB | ss_cold | -0.39141 | -0.20895 | met on the schematic |
+| Output offset sigma at trim code 0 | at most 5 | 2.5592 | mV | tt, sigma of 30 samples | 2.5592 | 2.5592 | met on the schematic |
+| Output offset sigma at trim code 31 | at most 5 | 2.5592 | mV | tt, sigma of 30 samples | 2.5592 | 2.5592 | met on the schematic |
+| Enabled power at 1.8 V | at most 10 | 7.9809 | mW | tt | 7.9809 | 7.9809 | met on the schematic |
+| Supply current while powered down, fast corner, 85 C (stretch) | at most 2 | 0.88389 | uA | ff_hot | 0.88389 | 0.88389 | met on the schematic (stretch) |
+| Largest change of the corner frequency between adjacent trim codes, 27 C | at most 2 | 1.8289 | % | ss_cold | 1.6099 | 1.8289 | met on the schematic |
+| Corner frequency at trim code 0 (least capacitance) reaches 50 MHz, 27 C | at least 50 | 50.396 | MHz | ss_cold | 50.396 | 70.392 | met on the schematic |
+| Corner frequency at trim code 31 (most capacitance) reaches 50 MHz, 27 C | at most 50 | 49.923 | MHz | ff_hot | 32.726 | 49.923 | met on the schematic |
+| Two-tone production trim lands within one code of the 32-code AC sweep | at most 1 | 1 | codes | ff_hot | 0 | 1 | met on the schematic |
+| Phase margin of the common-mode feedback loop at the most heavily loaded integrating node | at least 45 | 71.462 | deg | tt | 71.462 | 87.78 | met on the schematic |
+| Bias reference current within 1% of final after enable, from the powered-down state | at most 100 | 74.754 | ns | ss_cold | 0 | 74.754 | met on the schematic |
+| Model against transistors on the trimmed corner frequency | at most 2 | 0.38004 | % | ff_hot | 0.05246 | 0.38004 | met on the schematic |
+| DC gain at the fast corner and 85 C with the supply at 1.62 V | at least -0.5, at most 0.5 | -1.4317 | dB | ff_hot vdd=1.62 | -1.4317 | -1.4317 | missed on the schematic |
+| -3 dB corner within 10% of 50 MHz at 0 and 85 C after one trim at 27 C, fast corner at 1.62 V | at most 10 | 8.3754 | % | ff_hot temp=85 vdd=1.62 | 3.8887 | 8.3754 | met on the schematic |
+| HD3 at 10 MHz for a 300 mVpp differential input, trimmed, fast corner and 85 C at 1.62 V | at most -40 | -47.44 | dBc | ff_hot vdd=1.62 | -47.44 | -47.44 | met on the schematic |
+| Phase margin of the VCM replica amplifier loop in the bias block | at least 45 | 79.648 | deg | tt | 79.648 | 80.022 | met on the schematic |
+| Unit transconductance times one degeneration resistor, within 1% of its typical 0.6134 | at least 0.6073, at most 0.6196 | 0.61698 | 1 | ff_hot | 0.61088 | 0.61698 | met on the schematic |
+| Relative sigma of the unit transconductance times one degeneration resistor over mismatch | at most 0.005 | 0.0032307 | 1 | tt, sigma/mean of 30 samples | 0.0032307 | 0.0032307 | met on the schematic |
+| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz, every corner | at most 1 | 1.564 | dB | ss_cold | 0.34724 | 1.564 | missed on the schematic |
+| Largest corner step between adjacent codes over the 32 codes at 27 C, from the model built from the block benches | at most 2 | 1.8531 | % | ss_cold | 1.6598 | 1.8531 | met on the schematic |
+| Gain peaking of the first section over its DC gain at the trimmed code, Q of 1.307 within 5% | at least 2.65, at most 3.37 | 2.6891 | dB | ss_cold | 2.6891 | 2.8426 | met on the extracted layout |
 
-Notes on that run:
-- The noise bench stopped at every corner on the kit wrapper of a standard-width resistor in the
-  extraction. With the bench mended, `signoff sim signoff/espgmc.toml noise --corner tt` reads 297 uV.
-- The wake row missed at ss_cold (9.9%), because the wake boost ended before the more heavily loaded bias
-  lines settled. With the longer boost, `signoff sim signoff/espgmc.toml wake --corner tt,ss_cold,ff_hot`
-  reads 0.034%, 1.31% and 0.017% at tt, ss_cold and ff_hot.
-- The boost timer and the noise bench changed after the run, so the CI run of this
-  release is the first whole run on exactly these circuits.
+The two missed rows are the project's own and carry their three recorded attempts (`doc/attempts/`,
+`doc/failures.rst`); both stand in `signoff/pending`. The datasheet (`doc/datasheet.rst`) holds the main
+curves, the trim procedure, the model's agreement, code sweep and trim yield.
 
-Main curves of the same models run (`make plots`). The wake-up plot shows the ss_cold enable with the
-short boost of that run, which settles only after about 250 ns.
-
-| Trimmed response at tt | Corner frequency against trim code at 27 C | Wake-up with 200 mV held |
+| Trimmed response at each corner | Corner frequency against trim code at 27 C | Wake-up with 200 mV held |
 |---|---|---|
-| ![response](doc/plots/response_tt.png) | ![trim](doc/plots/trim.png) | ![wake](doc/plots/wake.png) |
+| ![response](doc/plots/response.png) | ![trim](doc/plots/trim.png) | ![wake](doc/plots/wake.png) |
 
 Pins
 ----
