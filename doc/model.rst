@@ -258,3 +258,48 @@ VBP (0.685 V at tt), where the filter's CMFB sets it to 0.81 to 0.83 V. A trial 
 at 0.82 V read 0.826, 1.04 and 0.578 mV on the same 30 samples, so the CMC level is not the cause. The
 difference is not resolved. A longer offset run of the whole filter would separate sampling from a
 systematic error.
+
+Code sweep and trim yield
+-------------------------
+
+``make model-runs`` runs the model bench with ``ESPGMC_MODEL_TEMPS=0,27,85`` at tt, ss_cold, ff_hot and
+the two transistor-against-passive crossings (slow devices with low passives, fast devices with high
+passives, both at 27 C and 1.8 V), and the ``gm`` and ``celloffset`` benches over 30 mismatch samples at
+tt. It took 5 min 44 s on five jobs. At the crossings the model agrees with the transistors within 0.39%
+(code 29) and 0.13% (code 3).
+
+``make code-sweep`` (``espgmc/sweep.py``) writes the model's corner at every code, corner and temperature
+into ``doc/code_sweep.csv``. The largest step is 1.94% (fast devices with high passives, 0 C) and every
+step is below 2%. Code 0 reaches 50 MHz at every corner at 27 C (50.38 MHz at ss_cold), and code 31 does
+everywhere but ff_hot, where the model reads 50.11 MHz against 49.92 MHz on the transistors.
+
+``make trim-yield`` (``espgmc/yieldmc.py``) draws 10,000 dies for each corner and for the process square.
+A die takes the reference's global error (sigma/mean of Gm R over the gm samples, 0.32%) on every
+transconductor, its own Gm error on each cell (0.30%, the sigma of the unit cell's Gm, which holds the
+reference's share as well) and its own offset on each cell (the celloffset sigmas). The process population
+draws the transistor and passive corners as independent normal variables with the outer corners at three
+sigma, and blends every parameter between the four outer corner runs as centre + a t + b r + c t r, with
+tt at the centre. The trim code of a die is the model's code nearest 50 MHz at 27 C, found by bisection.
+Capacitor mismatch is not drawn, and the supply of each corner run goes with it.
+
++-------------+-------------------+--------------------------+-----------------+
+| Population  | Code within reach | Corner within 10%,       | Offset within   |
+|             |                   | 0 to 85 C                | 15 mV           |
++=============+===================+==========================+=================+
+| tt          | 100%              | 100%                     | 100%            |
++-------------+-------------------+--------------------------+-----------------+
+| ss_cold     | 92.19%            | 100%                     | 100%            |
++-------------+-------------------+--------------------------+-----------------+
+| ff_hot      | 34.64%            | 100%                     | 100%            |
++-------------+-------------------+--------------------------+-----------------+
+| ss_rc_low   | 99.92%            | 100%                     | 100%            |
++-------------+-------------------+--------------------------+-----------------+
+| ff_rc_high  | 100%              | 100%                     | 100%            |
++-------------+-------------------+--------------------------+-----------------+
+| process     | 99.93%            | 100%                     | 100%            |
++-------------+-------------------+--------------------------+-----------------+
+
+The reach misses at ff_hot and ss_cold are the ends of the bank meeting 50 MHz within the reference's
+scatter; the nearest code then lies within about 0.5% of 50 MHz and the corner row holds on every die.
+The worst corner error from 0 to 85 C is 6.3% (ss_cold) and the largest output offset 14.4 mV (slow
+devices with low passives).

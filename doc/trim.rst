@@ -114,3 +114,9 @@ code and every visited corner are those of the sweep at the same corner and supp
 The ``response`` run at tt took 23 min 28 s with the sweep of all 32 codes and 5 min 17 s with the search,
 for its five runs (27, 0 and 85 C, and 0 and 85 C at 1.62 V) one after another, with every figure unchanged.
 The ``trim`` run at tt took 5 min 27 s before and 5 min 22 s after the procedure was added.
+
+Since then every trimmed bench gives its first operating point back to ngspice as nodesets, which takes
+each later operating point from 7 to 10 s to a fraction of a second. The ``trim`` bench at tt, with its
+sweep of 32 codes and the procedure, took 1 min 7 s (``signoff sim signoff/espgmc.toml trim --corner tt
+-j 1``, schematic, first section extracted), with the same codes and procedure as before.
+

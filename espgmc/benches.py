@@ -63,7 +63,8 @@ def harness(header, netlist, vdd):
 class Filter:
     """The whole filter in one session, with its trim pins."""
 
-    def __init__(self):
+    def __init__(self, deck=None):
+        """`deck` may rewrite the harness text before it is loaded."""
         try:
             header = os.environ["SIGNOFF_HEADER"]
             netlist = os.environ["SIGNOFF_NETLIST"]
@@ -71,8 +72,9 @@ class Filter:
             self.temp = float(os.environ["SIGNOFF_TEMP"])
         except KeyError as missing:
             raise SystemExit(f"sign-off variable {missing} is not set")
+        text = harness(header, netlist, self.vdd)
         self.spice = Session()
-        self.spice.load(harness(header, netlist, self.vdd))
+        self.spice.load(deck(text) if deck else text)
         self.seeded = False
 
     def set_code(self, code):

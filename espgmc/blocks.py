@@ -4,7 +4,6 @@ Each bench loads its circuit once through the sign-off header and netlist and
 measures at 27 C and at the corner temperature in the same session.
 """
 
-import ctypes
 import json
 import math
 import os
@@ -305,24 +304,6 @@ def node_admittance(spice, places, node):
     return temp, freq, found
 
 
-def node_voltages(spice):
-    """Every circuit node of the current operating-point plot, by name."""
-    spice.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
-    spice.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
-    names = spice.lib.ngSpice_AllVecs(spice.lib.ngSpice_CurPlot())
-    voltages = {}
-    index = 0
-    while names[index]:
-        name = names[index].decode()
-        # branch currents and device-internal nodes cannot take a nodeset
-        if "#" not in name:
-            voltages[name] = float(spice.vector(name).real[0])
-        index += 1
-    if not voltages:
-        raise SpiceError("the operating point holds no node voltage")
-    return voltages
-
-
 def operating_levels(spice, places):
     """Common-mode level of every node pair and the cmc line of every node, by level name."""
     levels = {}
@@ -339,14 +320,11 @@ def run_nodes(spice, header, netlist, vdd, temps):
     deck, places = node_deck(header, netlist, vdd)
     spice.load(deck)
 
-    # Reload with the first operating point as nodesets. Without them every analysis
-    # steps gmin from scratch (about 7 s on the whole filter); the nodesets only seed
-    # Newton and are released before convergence.
+    # every later operating point starts from the first one
     spice.temperature(benches.TRIM_TEMP)
     spice.analysis("op")
     _check_bias(spice, vdd, "xdut.")
-    seeds = [f".nodeset v({name})={value:.6g}" for name, value in node_voltages(spice).items()]
-    spice.load(deck.rsplit(".end", 1)[0] + "\n".join(seeds) + "\n.end")
+    spice.seed()
     results = {}
     levels = {}
     for temp in temps:

@@ -3,13 +3,10 @@
 Too slow for every landing, so it runs from its own configuration outside sign-off.
 """
 
-import os
 import sys
 
-import numpy as np
-
 from . import benches, measure, trim
-from .session import Session, SpiceError
+from .session import SpiceError
 
 TONE_AMPLITUDE = 0.01
 SETTLE = 200e-9
@@ -33,15 +30,7 @@ def two_tone(deck, amplitude=TONE_AMPLITUDE):
 
 class TwoToneFilter(benches.Filter):
     def __init__(self):
-        try:
-            header = os.environ["SIGNOFF_HEADER"]
-            netlist = os.environ["SIGNOFF_NETLIST"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.temp = float(os.environ["SIGNOFF_TEMP"])
-        except KeyError as missing:
-            raise SystemExit(f"sign-off variable {missing} is not set")
-        self.spice = Session()
-        self.spice.load(two_tone(benches.harness(header, netlist, self.vdd)))
+        super().__init__(deck=two_tone)
 
 
 def run_two_tone(filt):
