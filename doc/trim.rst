@@ -45,14 +45,15 @@ harmonic of the low tone falls on the high tone, which at this level is far belo
 | tt, 27 C, code 12 (schematic, first      | Ratio (dB) |
 | section extracted)                       |            |
 +==========================================+============+
-| AC at the two tones                      | -3.0092    |
+| AC at the two tones                      | -3.0089    |
 +------------------------------------------+------------+
 | Two-tone transient, FFT                  | -3.0143    |
 +------------------------------------------+------------+
-| Difference                               | 0.0051     |
+| Difference                               | 0.0054     |
 +------------------------------------------+------------+
 
-Code 12 at tt sits 0.001 dB above the threshold, so a difference of this size between tester and AC would
+The figures are from the last ``make twotone`` run, with the seeded operating points described below; the
+first run read -3.0092 and -3.0143 dB. Code 12 at tt sits 0.001 dB above the threshold, so a difference of this size between tester and AC would
 move the procedure to code 11, still one code from the sweep.
 
 Results
