@@ -131,15 +131,30 @@ def test_run_without_values_raises(tmp_path):
         sheet.characteristics(CASES / "config.toml", [tmp_path])
 
 
-def test_figures_of_a_log():
-    figures = sheet.read_figures(RUN / "spec/distortion/tt_tone_mvpp_100.0/command.log")
+def distortion_run(folder, logs):
+    """A distortion run folder with one command log a point, as sign-off leaves it."""
+    for name, text in logs.items():
+        point = folder / "spec" / "distortion" / name
+        point.mkdir(parents=True)
+        (point / "command.log").write_text(text)
+    return folder
+
+
+def test_figures_of_a_log(tmp_path):
+    run = distortion_run(tmp_path, {"tt_tone_mvpp_100.0": (
+        "trim_code = 12\nmeasure_temp_c = 27\ntone_mvpp = 100.02\nhd3_dbc = -61.5\n")})
+    figures = sheet.read_figures(run / "spec/distortion/tt_tone_mvpp_100.0/command.log")
     assert figures["tone_mvpp"] == pytest.approx(100.02)
     assert figures["hd3_dbc"] == pytest.approx(-61.5)
 
 
-def test_distortion_run_without_amplitude_raises():
+def test_distortion_run_without_amplitude_raises(tmp_path):
+    run = distortion_run(tmp_path, {
+        "tt_tone_mvpp_100.0": "trim_code = 12\ntone_mvpp = 100.02\nhd3_dbc = -61.5\n",
+        "ss_cold_tone_mvpp_500.0_vdd_1.62": "trim_code = 3\nmeasure_temp_c = 0\nhd3_dbc = -38.2\n",
+    })
     with pytest.raises(sheet.SheetError, match="no tone_mvpp"):
-        sheet.hd3_points([RUN])
+        sheet.hd3_points([run])
 
 
 def test_hd3_csv(tmp_path):

@@ -1,13 +1,11 @@
 import json
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from espgmc import model, modelruns, sweep, yieldmc
 
-CASES = Path(__file__).parent / "cases"
 GM = 400e-6
 FC = 50e6
 Q1 = 1.3066
@@ -83,17 +81,30 @@ def test_die_moves_every_cell_by_its_factors():
     assert first.x.c_fixed == base.sections[0].x.c_fixed
 
 
-def test_sample_figures_and_sigma():
-    figures = yieldmc.sample_figures(CASES / "yield_gm", "gm", ["gm_us", "gm_r"])
+def sample_run(folder, logs):
+    """A gm run folder with one log a mismatch sample, as sign-off leaves it."""
+    for index, text in enumerate(logs, start=1):
+        sample = folder / "spec" / "gm" / f"tt_sample_{index}"
+        sample.mkdir(parents=True)
+        (sample / "run.log").write_text(text)
+    return folder
+
+
+def test_sample_figures_and_sigma(tmp_path):
+    run = sample_run(tmp_path, ["gm tt sample\ngm_us = 398.0\ngm_r = 0.612\n",
+                                "gm_us = 400.0\ngm_r = 0.614\n",
+                                "gm_us = 402.0\ngm_r = 0.616\n"])
+    figures = yieldmc.sample_figures(run, "gm", ["gm_us", "gm_r"])
     assert list(figures["gm_us"]) == [398.0, 400.0, 402.0]
     assert yieldmc.relative_sigma(figures["gm_us"]) == pytest.approx(2.0 / 400.0)
 
 
-def test_sample_figures_garbled_or_missing_fail():
+def test_sample_figures_garbled_or_missing_fail(tmp_path):
+    run = sample_run(tmp_path / "garbled", ["gm_us = 398.0\ngm_r = 0.612\n", "gm_us = 400.0\ngm_r = nan?\n"])
     with pytest.raises(ValueError, match="prints no gm_r"):
-        yieldmc.sample_figures(CASES / "yield_garbled", "gm", ["gm_us", "gm_r"])
+        yieldmc.sample_figures(run, "gm", ["gm_us", "gm_r"])
     with pytest.raises(ValueError, match="fewer than two"):
-        yieldmc.sample_figures(CASES / "nothing_here", "gm", ["gm_us"])
+        yieldmc.sample_figures(tmp_path / "nothing_here", "gm", ["gm_us"])
 
 
 def test_interpolation_returns_each_corner_at_its_point():
