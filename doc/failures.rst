@@ -232,8 +232,9 @@ Gm delay fit
 
 Loop bench off its working point
    At fast, cold devices with 1.62 V the cut filter's operating point had a common mode 0.25 V or more from
-   VCM. The loop bench now restarts from the end of a power-up transient when the plain operating point
-   is not valid: phase margins 72.5 to 89.6 deg there. With slow devices and low passives the Y loops
+   VCM. The loop bench now takes its operating point from the end of a power-up transient at every
+   corner, where the enable edge leads the filter: phase margins 72.5 to 89.6 deg there, and the same
+   figures as before at tt. With slow devices and low passives the Y loops
    still read as positive feedback at DC after that start (phase -180 deg at 1 kHz), which is open.
 
 Trim reach against the reference's mismatch

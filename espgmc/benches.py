@@ -63,8 +63,8 @@ def harness(header, netlist, vdd):
 class Filter:
     """The whole filter in one session, with its trim pins."""
 
-    def __init__(self, deck=None):
-        """`deck` may rewrite the harness text before it is loaded."""
+    def __init__(self, deck=None, spice=None):
+        """`deck` may rewrite the harness text before it is loaded; `spice` is a session to reuse."""
         try:
             header = os.environ["SIGNOFF_HEADER"]
             netlist = os.environ["SIGNOFF_NETLIST"]
@@ -73,7 +73,7 @@ class Filter:
         except KeyError as missing:
             raise SystemExit(f"sign-off variable {missing} is not set")
         text = harness(header, netlist, self.vdd)
-        self.spice = Session()
+        self.spice = spice or Session()
         self.spice.load(deck(text) if deck else text)
         self.seeded = False
 

@@ -64,11 +64,29 @@ def _check_bias(spice, vdd, prefix=""):
         raise SpiceError(f"bias is not running: VBN = {vbn:.3f} V")
 
 
+def _analysis(spice, text, temp, what):
+    reported = spice.analysis(text)
+    if abs(reported - temp) > 1e-6:
+        raise SpiceError(f"{what} ran at {reported} C, not {temp} C")
+
+
 def _at(spice, temp):
     spice.temperature(temp)
-    reported = spice.analysis("op")
-    if abs(reported - temp) > 1e-6:
-        raise SpiceError(f"operating point ran at {reported} C, not {temp} C")
+    _analysis(spice, "op", temp, "operating point")
+
+
+def _temperatures(spice, deck, netlist, temps):
+    """Load the deck so that .noise counts every kit resistor once, then visit each temperature.
+
+    Injectors, where a resistor needs them, are sized at their temperature, so the deck is
+    loaded again at each one; otherwise it is loaded once.
+    """
+    library = _library(netlist)
+    resistors = None
+    for temp in temps:
+        if resistors is None or resistors["injected"]:
+            resistors = resnoise.prepare(spice, deck, library, temp)
+        yield temp, resistors
 
 
 # transconductor
@@ -162,9 +180,7 @@ def fit_noise(freq, density):
 
 
 def _noise(spice, output, source, temp):
-    reported = spice.analysis(f"noise {output} {source} {NOISE_SWEEP}")
-    if abs(reported - temp) > 1e-6:
-        raise SpiceError(f"noise of {output} ran at {reported} C, not {temp} C")
+    _analysis(spice, f"noise {output} {source} {NOISE_SWEEP}", temp, f"noise of {output}")
     plot = spice.latest_plot("Noise Spectral Density Curves")
     return (spice.vector(f"{plot}.frequency").real, spice.vector(f"{plot}.onoise_spectrum").real)
 
@@ -180,22 +196,15 @@ def _library(netlist):
 def run_gm(spice, header, netlist, vdd, temps, levels):
     """Gm, delay and output noise of every model cell at its own levels, by temperature."""
     deck = gm_deck(header, netlist, vdd, levels[temps[0]])
-    library = _library(netlist)
-    resistors = None
     results = {}
-    for temp in temps:
-        # every kit resistor counted once in .noise; injectors are sized at their temperature
-        if resistors is None or resistors["injected"]:
-            resistors = resnoise.prepare(spice, deck, library, temp)
+    for temp, resistors in _temperatures(spice, deck, netlist, temps):
         for level in LEVELS:
             spice.command(f"alter vlevel_{level} dc={levels[temp][level]:.6g}")
         _at(spice, temp)
         _check_bias(spice, vdd)
         resistor = spice.vector("v(rtop)").real[-1] / RESISTOR_CURRENT
         vcm = spice.vector("v(vcm)").real[-1]
-        reported = spice.analysis(GM_SWEEP)
-        if abs(reported - temp) > 1e-6:
-            raise SpiceError(f"transconductor sweep ran at {reported} C")
+        _analysis(spice, GM_SWEEP, temp, "transconductor sweep")
         freq = spice.vector("frequency").real
         cells = {}
         for name, *_ in GM_CELLS:
@@ -283,7 +292,7 @@ def _holder(texts, cell):
     return found[0]
 
 
-def node_admittance(spice, places, node):
+def node_admittance(spice, places, node, temp):
     """Differential admittance of every section's `node` with the other node shorted."""
     other = "y" if node == "x" else "x"
     for section in SECTIONS:
@@ -292,7 +301,7 @@ def node_admittance(spice, places, node):
         spice.command(f"alter @c.{path}.cshort{node}[capacitance]={OPEN_F:g}")
         spice.command(f"alter @i.{path}.itest{node}[acmag]=1")
         spice.command(f"alter @i.{path}.itest{other}[acmag]=0")
-    temp = spice.analysis(NODE_SWEEP)
+    _analysis(spice, NODE_SWEEP, temp, "node sweep")
     freq = spice.vector("frequency").real[0]
     found = {}
     for section in SECTIONS:
@@ -301,7 +310,7 @@ def node_admittance(spice, places, node):
         if volts == 0:
             raise SpiceError(f"no response on {node}{section}")
         found[f"{node}{section}"] = 1 / volts
-    return temp, freq, found
+    return freq, found
 
 
 def operating_levels(spice, places):
@@ -340,9 +349,7 @@ def run_nodes(spice, header, netlist, vdd, temps):
                 levels[temp] = operating_levels(spice, places)
             admittance = {}
             for node in NODES:
-                reported, freq, found = node_admittance(spice, places, node)
-                if abs(reported - temp) > 1e-6:
-                    raise SpiceError(f"node sweep ran at {reported} C")
+                freq, found = node_admittance(spice, places, node, temp)
                 admittance.update(found)
             omega = 2 * np.pi * freq
             per_state[state] = {name: {"c": value.imag / omega, "g": value.real}
@@ -405,18 +412,12 @@ def fit_buffer(freq, gain):
 
 def run_buffer(spice, header, netlist, vdd, temps, levels):
     deck = buffer_deck(header, netlist, vdd, levels[temps[0]]["y2"])
-    library = _library(netlist)
-    resistors = None
     results = {}
-    for temp in temps:
-        if resistors is None or resistors["injected"]:
-            resistors = resnoise.prepare(spice, deck, library, temp)
+    for temp, _ in _temperatures(spice, deck, netlist, temps):
         spice.command(f"alter vlevel_y2 dc={levels[temp]['y2']:.6g}")
         _at(spice, temp)
         _check_bias(spice, vdd)
-        reported = spice.analysis(BUFFER_SWEEP)
-        if abs(reported - temp) > 1e-6:
-            raise SpiceError(f"buffer sweep ran at {reported} C")
+        _analysis(spice, BUFFER_SWEEP, temp, "buffer sweep")
         freq = spice.vector("frequency").real
         gain = ((spice.vector("v(outp)") - spice.vector("v(outn)"))
                 / (spice.vector("v(bin_p)") - spice.vector("v(bin_n)")))
@@ -485,7 +486,7 @@ def run_model():
         Path(folder, "model.json").write_text(json.dumps({"vdd": vdd, "temperatures": data}, indent=1))
 
     # transistors
-    filt = benches.Filter()
+    filt = benches.Filter(spice=spice)
     code, _ = benches.trim_search(filt)
     measure_temp, freq, gain = filt.response()
     transistor_fc = measure.corner_frequency(freq, gain)

@@ -198,25 +198,21 @@ class LoopBench:
             raise SystemExit(f"sign-off variable {missing} is not set")
         self.text, self.loops = harness(header, netlist_path, self.vdd)
         self.spice = Session()
-        self.spice.load(self.text)
-        self.powered_up = False
+        self.power_up()
 
     def power_up(self):
-        """Reload with nodesets from the end of a power-up transient.
+        """Load the cut filter at the end of a power-up transient, as nodesets.
 
-        At some crossings the operating point of the cut filter lands in a state that the
-        transient benches never reach; the enable edge of a power-up leads it to the working one.
+        A plain operating point of the cut filter can land in a state that the filter never
+        reaches from an enable (626 mV off VCM at ff, 0 C, 1.62 V), so the loops are measured
+        where the enable edge leads them.
         """
         enable = f"ven en 0 {self.vdd}"
         if enable not in self.text:
             raise ValueError("the bench harness no longer holds its enable source")
         self.spice.load(self.text.replace(enable, f"ven en 0 pwl(0 0 20n 0 20.1n {self.vdd})"))
         self.spice.analysis("tran 1n 2u")
-        seeds = self.spice.node_voltages(point=-1)
-        self.spice.load(self.text.rsplit(".end", 1)[0]
-                        + "\n".join(f".nodeset v({name})={value:.6g}" for name, value in seeds.items())
-                        + "\n.end")
-        self.powered_up = True
+        self.spice.seed(point=-1, netlist=self.text)
 
     def set_code(self, code):
         for bit in range(5):
@@ -257,18 +253,6 @@ class LoopBench:
 
 
 def run_cmfb(bench):
-    # an operating point that is not the powered-up one shows as a bad level or a loop
-    # that is not negative feedback; the power-up start decides, and its result stands
-    try:
-        return measure_loops(bench)
-    except (SpiceError, ValueError):
-        if bench.powered_up:
-            raise
-    bench.power_up()
-    return measure_loops(bench)
-
-
-def measure_loops(bench):
     figures = {}
     worst = {}
     for code in CODES:
@@ -282,7 +266,6 @@ def measure_loops(bench):
             if name not in worst or result["margin_deg"] < worst[name]["margin_deg"]:
                 worst[name] = result
     figures["measure_temp_c"] = temp
-    figures["powered_up"] = int(bench.powered_up)
     figures["vcm_v"] = vcm
     for name, result in worst.items():
         figures[f"{name}_cm_offset_mv"] = result["cm_offset_mv"]

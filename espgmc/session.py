@@ -157,18 +157,19 @@ class Session:
             raise SpiceError("the current plot holds no node voltage")
         return voltages
 
-    def seed(self, point=0):
-        """Reload the circuit with the present operating point as nodesets.
+    def seed(self, point=0, netlist=None):
+        """Reload the circuit (or `netlist`) with the present solution at `point` as nodesets.
 
         An operating point of the whole filter otherwise steps gmin from zero, about 7 to 10 s
         each; seeded, it takes a fraction of a second. Nodesets only start Newton's method, so
         every later operating point is still solved to convergence.
         """
-        if self.netlist is None:
+        netlist = netlist or self.netlist
+        if netlist is None:
             raise SpiceError("no circuit to seed")
         celsius = self.celsius
         seeds = [f".nodeset v({name})={value:.6g}" for name, value in self.node_voltages(point).items()]
-        body = self.netlist.rsplit(".end", 1)[0]
+        body = netlist.rsplit(".end", 1)[0]
         self.load(body + "\n".join(seeds) + "\n.end")
         if celsius is not None:
             self.temperature(celsius)

@@ -3,9 +3,8 @@
 import argparse
 import csv
 import sys
-from pathlib import Path
 
-from . import measure, model, modelruns
+from . import measure, model, modelruns, plots
 
 TEMPS = (0.0, 27.0, 85.0)
 
@@ -56,11 +55,7 @@ def write(rows, path, command, runs=()):
 
 
 def plot(rows, path, command):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+    plt = plots.plt
     figure, axis = plt.subplots(figsize=(6.5, 4.2))
     styles = {0.0: ":", 27.0: "-", 85.0: "--"}
     corners = sorted({row["corner"] for row in rows})
@@ -76,9 +71,7 @@ def plot(rows, path, command):
              title="Model, every code (dotted 0 C, solid 27 C, dashed 85 C)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    figure.text(0.01, 0.005, command, fontsize=5)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    plots.finish(figure, path, command)
 
 
 def main(argv=None):

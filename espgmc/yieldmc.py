@@ -3,14 +3,13 @@
 import argparse
 import csv
 import dataclasses
-import math
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import model, modelruns
+from . import model, modelruns, plots, trim
 
 TRIM_TEMP = 27.0
 TEMPS = (0.0, 27.0, 85.0)
@@ -27,6 +26,8 @@ PROCESS_POINTS = {
     "ff_rc_high": (1.0, 1.0),
 }
 CENTRE = "tt"
+# least-squares solution of centre + a t + b r + c t r through the four outer corners
+_PROCESS_FIT = np.linalg.pinv(np.array([[t, r, t * r] for t, r in PROCESS_POINTS.values()]))
 SECTION_CELLS = ("gm_in", "gm_forward", "gm_feedback")
 OFFSET_TYPES = ("gm", "gmq1", "gmq2", "buffer")
 _FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -83,16 +84,10 @@ def die(base, reference, local):
 
 
 def trim_code(filt, target=TARGET_HZ):
-    """Code nearest the target by bisection; the corner falls as the code rises."""
-    low, high = 0, len(model.CODES) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if model.corner_frequency(filt, middle) >= target:
-            low = middle
-        else:
-            high = middle
-    errors = {code: abs(model.corner_frequency(filt, code) - target) for code in (low, high)}
-    return min(errors, key=errors.get)
+    """Code nearest the target, found by the transistor benches' own search."""
+    code, _ = trim.nearest_code_search(lambda trial: model.corner_frequency(filt, trial),
+                                       len(model.CODES), target)
+    return code
 
 
 def offset_mv(base, sigmas_mv, generator, code=0):
@@ -113,10 +108,7 @@ def interpolate(corners, centre, point):
     """
     t, r = point
     names = list(PROCESS_POINTS)
-    design = np.array([[PROCESS_POINTS[n][0], PROCESS_POINTS[n][1],
-                        PROCESS_POINTS[n][0] * PROCESS_POINTS[n][1]] for n in names])
-    solve = np.linalg.pinv(design)
-    weights = np.array([t, r, t * r]) @ solve
+    weights = np.array([t, r, t * r]) @ _PROCESS_FIT
 
     def blend(values, middle):
         return middle + float(np.dot(weights, np.asarray(values) - middle))
@@ -196,11 +188,7 @@ def write(results, path, command, sigmas, offsets, runs=()):
 
 
 def plot(results, path, command):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+    plt = plots.plt
     names = list(results)
     figure, axis = plt.subplots(figsize=(6.5, 3.6))
     width = 0.27
@@ -214,9 +202,7 @@ def plot(results, path, command):
              title="Model trim yield")
     axis.legend(fontsize=7, loc="lower left")
     axis.grid(True, axis="y", alpha=0.3)
-    figure.text(0.01, 0.005, command, fontsize=5)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    plots.finish(figure, path, command)
 
 
 def main(argv=None):
