@@ -230,6 +230,11 @@ Gm delay fit
    Fitting the phase relative to the 1 MHz point read the excess delay 2% low, which a unit test caught.
    The fit uses the absolute phase.
 
+HD3 sweep stopped at its first corner
+   ``signoff sim`` exits 1 whenever a row misses, and the 500 mVpp tone misses the HD3 rows as expected, so
+   ``make hd3-sweep`` stopped after its first corner. The sweep now goes on past that exit, and the table
+   step fails when any run lacks its tone amplitude, HD3 or trim code.
+
 Loop bench off its working point
    At fast, cold devices with 1.62 V the cut filter's operating point had a common mode 0.25 V or more from
    VCM. The loop bench now takes its operating point from the end of a power-up transient at every
