@@ -60,7 +60,7 @@ model rows compare the Python model with the transistors. Both planted circuit f
 | Corner frequency at trim code 0 (least capacitance) reaches 50 MHz, 27 C | at least 50 | 50.396 | MHz | ss_cold | 50.396 | 70.392 | met on the schematic |
 | Corner frequency at trim code 31 (most capacitance) reaches 50 MHz, 27 C | at most 50 | 49.923 | MHz | ff_hot | 32.726 | 49.923 | met on the schematic |
 | Two-tone production trim lands within one code of the 32-code AC sweep | at most 1 | 1 | codes | ff_hot | 0 | 1 | met on the schematic |
-| Phase margin of the common-mode feedback loop at the most heavily loaded integrating node | at least 45 | 71.462 | deg | tt | 71.462 | 87.78 | met on the schematic |
+| Phase margin of the common-mode feedback loop at the most heavily loaded integrating node | at least 45 | 71.46 | deg | tt | 71.46 | 87.78 | met on the schematic |
 | Bias reference current within 1% of final after enable, from the powered-down state | at most 100 | 74.754 | ns | ss_cold | 0 | 74.754 | met on the schematic |
 | Model against transistors on the trimmed corner frequency | at most 2 | 0.38004 | % | ff_hot | 0.05246 | 0.38004 | met on the schematic |
 | DC gain at the fast corner and 85 C with the supply at 1.62 V | at least -0.5, at most 0.5 | -1.4317 | dB | ff_hot vdd=1.62 | -1.4317 | -1.4317 | missed on the schematic |
