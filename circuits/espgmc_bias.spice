@@ -54,17 +54,17 @@ xpg pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58
 * vbn
 xrsn VDD ssn VDD sky130_fd_pr__res_high_po w=12 l=28
 xsn VBN pm ssn VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 12 lf
-xdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=3 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ 12 tf
+xdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=2 ad=52.2 as=52.2 pd=360.6 ps=360.6 $ 12 tf
 
 * vbb
 xrsb VDD ssb VDD sky130_fd_pr__res_high_po w=2 l=28
 xsb VBB pm ssb VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 lf
-xdb VBB VBB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 2 tf
+xdb VBB VBB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 tf
 
 * vbp
 xkp VBP ng VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 11 if, trimmed for drain voltage
-xrp VDD sp VDD sky130_fd_pr__res_high_po w=11 l=28 $ 11 lf resistors
-xdp VBP VBP sp VDD sky130_fd_pr__pfet_01v8_lvt w=165 l=3 ad=47.85 as=47.85 pd=330.58 ps=330.58 $ 11 lf
+xrp VDD sp VDD sky130_fd_pr__res_high_po w=11 l=21 $ 11 lf resistors
+xdp VBP VBP sp VDD sky130_fd_pr__pfet_01v8_lvt w=275 l=2 ad=79.75 as=79.75 pd=550.6 ps=550.6 $ 11 lf
 
 * vbc
 * The sources run near weak inversion because vbc leaves them about 0.25 V at ss_cold.
@@ -82,7 +82,7 @@ xrt VBN tref VSS sky130_fd_pr__res_high_po w=0.5 l=105.6 $ divider, 6 uA
 xrb tref VSS VSS sky130_fd_pr__res_high_po w=0.5 l=59.2 $ divider ratio 0.36
 xcr VDD VBC xr VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ cf
 xpr xr VCM tail VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ pf
-xtr tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tf
+xtr tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ tf
 xst ft pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA
 xft VSS tail ft VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift for the nmos pair
 xsf fr pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA
@@ -116,7 +116,7 @@ xgnp pnb bstb pg VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 xhn pnb bst VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after xwn opens
 xsnb enb pnb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=83.72 l=0.5 ad=24.2788 as=24.2788 pd=168.02 ps=168.02 $ four times the vbn reference
 xenb enb on bn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdnb bn bn VSS VSS sky130_fd_pr__nfet_01v8 w=576 l=3 ad=167.04 as=167.04 pd=1152.58 ps=1152.58 $ four times xdn
+xdnb bn bn VSS VSS sky130_fd_pr__nfet_01v8 w=720 l=2 ad=208.8 as=208.8 pd=1441 ps=1441 $ four times xdn
 xwn bn bst VBN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 mA while slewing
 
 * vbb boost
@@ -125,7 +125,7 @@ xgbp pbb bstb pg VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.24
 xhb pbb bst VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after xwb opens
 xsbb ebb pbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13.52 l=0.5 ad=3.9208 as=3.9208 pd=27.62 ps=27.62 $ four times the vbb reference
 xebb ebb on bb VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdbb bb bb VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ four times xdb
+xdbb bb bb VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ four times xdb
 xwb bb bst VBB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbp boost
@@ -133,8 +133,9 @@ xgpn nmb bst ng VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xgpp nmb bstb ng VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhp nmb bstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after the switch opens
 xkpb bp nmb VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=0.5 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ four times xkp
-xrpb VDD spb VDD sky130_fd_pr__res_high_po w=44 l=28 $ four times xrp
-xdpb bp bp spb VDD sky130_fd_pr__pfet_01v8_lvt w=660 l=3 ad=191.4 as=191.4 pd=1320.58 ps=1320.58 $ four times xdp
+xrpb VDD spb VDD sky130_fd_pr__res_high_po w=44 l=21 $ four times xrp
+xdpb1 bp bp spb VDD sky130_fd_pr__pfet_01v8_lvt w=550 l=2 ad=159.5 as=159.5 pd=1101 ps=1101 $ four times xdp in two halves, the bins stop near 1000 um
+xdpb2 bp bp spb VDD sky130_fd_pr__pfet_01v8_lvt w=550 l=2 ad=159.5 as=159.5 pd=1101 ps=1101
 xwpn bp bst VBP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ vbp runs from vdd to 0.5 V
 xwpp bp bstb VBP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ vbp runs from vdd to 0.5 V
 

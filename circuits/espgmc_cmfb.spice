@@ -15,8 +15,8 @@ xrrefp fp tail VSS sky130_fd_pr__res_high_po w=1 l=30   ; a sixth of the tail at
 xrrefn fn tail VSS sky130_fd_pr__res_high_po w=1 l=30
 
 * tail
-xtaila tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; two tail fingers
-xtailb tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtaila tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58   ; two tail fingers
+xtailb tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * level shift
 * The gate pole sets the phase margin of the X loops. Twice the tail current into half the
@@ -25,8 +25,8 @@ xrgate VDD gate VSS sky130_fd_pr__res_high_po w=0.35 l=26   ; node common mode n
 
 * cmc driver
 * The follower keeps the cmc line pole near 60 MHz on the heaviest node (about 15 load gates).
-xfollow VDD gate CMC VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; low impedance on the cmc line
-xsink CMC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; two tail fingers, pull cmc down from its clamp
+xfollow VDD gate CMC VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; lvt lifts cmc to the lower vsg of the 0.25 V loads
+xsink CMC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58   ; two tail fingers, pull cmc down from its clamp
 
 * power-down clamps
 xinvp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; logic only, no current path

@@ -6,23 +6,23 @@ xinn drp INN sn VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.5
 xrdeg sp sn VSS sky130_fd_pr__res_high_po w=4 l=17.7   ; r + 2/gm = 1/388 uS, w = 4 um keeps its own mismatch near 0.2%
 
 * split tails
-xtailp sp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58   ; 8 tail fingers, 0.15 V overdrive
-xtailn sn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xtailp sp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.6 ps=240.6   ; 8 tail fingers, 0.15 V overdrive at l = 2 um
+xtailn sn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.6 ps=240.6
 
 * cascodes
 xcasp OUTP VBC drp VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58   ; 8 cascode fingers, raise the node resistance
 xcasn OUTN VBC drn VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * fixed loads
-xrfixp VDD fixp VSS sky130_fd_pr__res_high_po w=6 l=28   ; 6 finger resistors of 10 kohm, 0.2 V drop
-xrfixn VDD fixn VSS sky130_fd_pr__res_high_po w=6 l=28
-xfixp OUTP VBP fixp VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=3 ad=26.1 as=26.1 pd=180.58 ps=180.58   ; 6 load fingers, lvt for headroom
-xfixn OUTN VBP fixn VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=3 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xrfixp VDD fixp VSS sky130_fd_pr__res_high_po w=6 l=21   ; 6 finger resistors of 7.5 kohm, 0.15 V drop
+xrfixn VDD fixn VSS sky130_fd_pr__res_high_po w=6 l=21
+xfixp OUTP VBP fixp VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=2 ad=43.5 as=43.5 pd=300.6 ps=300.6   ; 6 load fingers, lvt for headroom
+xfixn OUTN VBP fixn VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=2 ad=43.5 as=43.5 pd=300.6 ps=300.6
 
 * common-mode controlled loads
 xrcmp VDD cmp VSS sky130_fd_pr__res_high_po w=2 l=28   ; 2 finger resistors
 xrcmn VDD cmn VSS sky130_fd_pr__res_high_po w=2 l=28
-xcmp OUTP CMC cmp VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; short, so the cmc line stays light for the common-mode loop
-xcmn OUTN CMC cmn VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcmp OUTP CMC cmp VDD sky130_fd_pr__pfet_01v8_lvt w=26 l=1.5 ad=7.54 as=7.54 pd=52.58 ps=52.58   ; short, so the cmc line stays light for the common-mode loop
+xcmn OUTN CMC cmn VDD sky130_fd_pr__pfet_01v8_lvt w=26 l=1.5 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
 .ends espgmc_gm

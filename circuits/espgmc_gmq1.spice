@@ -6,23 +6,23 @@ xinn drp INN sn VSS sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58
 xrdeg sp sn VSS sky130_fd_pr__res_high_po w=4 l=21.05   ; 0.765 gm less the node losses, q1 = 1.307
 
 * split tails
-xtailp sp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58   ; 6 tail fingers, 0.15 V overdrive
-xtailn sn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xtailp sp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=2 ad=26.1 as=26.1 pd=180.6 ps=180.6   ; 6 tail fingers, 0.15 V overdrive at l = 2 um
+xtailn sn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=2 ad=26.1 as=26.1 pd=180.6 ps=180.6
 
 * cascodes
 xcasp OUTP VBC drp VSS sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58   ; 6 cascode fingers, raise the node resistance
 xcasn OUTN VBC drn VSS sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58
 
 * fixed loads
-xrfixp VDD fixp VSS sky130_fd_pr__res_high_po w=4 l=28   ; 4 finger resistors of 10 kohm, 0.2 V drop
-xrfixn VDD fixn VSS sky130_fd_pr__res_high_po w=4 l=28
-xfixp OUTP VBP fixp VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58   ; 4 load fingers, lvt for headroom
-xfixn OUTN VBP fixn VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xrfixp VDD fixp VSS sky130_fd_pr__res_high_po w=4 l=21   ; 4 finger resistors of 7.5 kohm, 0.15 V drop
+xrfixn VDD fixn VSS sky130_fd_pr__res_high_po w=4 l=21
+xfixp OUTP VBP fixp VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.6 ps=200.6   ; 4 load fingers, lvt for headroom
+xfixn OUTN VBP fixn VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.6 ps=200.6
 
 * common-mode controlled loads
 xrcmp VDD cmp VSS sky130_fd_pr__res_high_po w=2 l=28   ; 2 finger resistors
 xrcmn VDD cmn VSS sky130_fd_pr__res_high_po w=2 l=28
-xcmp OUTP CMC cmp VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; short, so the cmc line stays light for the common-mode loop
-xcmn OUTN CMC cmn VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcmp OUTP CMC cmp VDD sky130_fd_pr__pfet_01v8_lvt w=26 l=1.5 ad=7.54 as=7.54 pd=52.58 ps=52.58   ; short, so the cmc line stays light for the common-mode loop
+xcmn OUTN CMC cmn VDD sky130_fd_pr__pfet_01v8_lvt w=26 l=1.5 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
 .ends espgmc_gmq1

@@ -6,23 +6,23 @@ xinn drp INN sn VSS sky130_fd_pr__nfet_01v8 w=225 l=0.5 ad=65.25 as=65.25 pd=450
 xrdeg sp sn VSS sky130_fd_pr__res_high_po w=4 l=9.1   ; 1.848 gm, q2 = 0.541
 
 * split tails
-xtailp sp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=3 ad=52.2 as=52.2 pd=360.58 ps=360.58   ; 15 tail fingers, 0.15 V overdrive
-xtailn sn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=3 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xtailp sp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=225 l=2 ad=65.25 as=65.25 pd=450.6 ps=450.6   ; 15 tail fingers, 0.15 V overdrive at l = 2 um
+xtailn sn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=225 l=2 ad=65.25 as=65.25 pd=450.6 ps=450.6
 
 * cascodes
 xcasp OUTP VBC drp VSS sky130_fd_pr__nfet_01v8 w=225 l=0.5 ad=65.25 as=65.25 pd=450.58 ps=450.58   ; 15 cascode fingers, raise the node resistance
 xcasn OUTN VBC drn VSS sky130_fd_pr__nfet_01v8 w=225 l=0.5 ad=65.25 as=65.25 pd=450.58 ps=450.58
 
 * fixed loads
-xrfixp VDD fixp VSS sky130_fd_pr__res_high_po w=11 l=28   ; 11 finger resistors of 10 kohm, 0.2 V drop
-xrfixn VDD fixn VSS sky130_fd_pr__res_high_po w=11 l=28
-xfixp OUTP VBP fixp VDD sky130_fd_pr__pfet_01v8_lvt w=165 l=3 ad=47.85 as=47.85 pd=330.58 ps=330.58   ; 11 load fingers, lvt for headroom
-xfixn OUTN VBP fixn VDD sky130_fd_pr__pfet_01v8_lvt w=165 l=3 ad=47.85 as=47.85 pd=330.58 ps=330.58
+xrfixp VDD fixp VSS sky130_fd_pr__res_high_po w=11 l=21   ; 11 finger resistors of 7.5 kohm, 0.15 V drop
+xrfixn VDD fixn VSS sky130_fd_pr__res_high_po w=11 l=21
+xfixp OUTP VBP fixp VDD sky130_fd_pr__pfet_01v8_lvt w=275 l=2 ad=79.75 as=79.75 pd=550.6 ps=550.6   ; 11 load fingers, lvt for headroom
+xfixn OUTN VBP fixn VDD sky130_fd_pr__pfet_01v8_lvt w=275 l=2 ad=79.75 as=79.75 pd=550.6 ps=550.6
 
 * common-mode controlled loads
 xrcmp VDD cmp VSS sky130_fd_pr__res_high_po w=4 l=28   ; 4 finger resistors
 xrcmn VDD cmn VSS sky130_fd_pr__res_high_po w=4 l=28
-xcmp OUTP CMC cmp VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; 4 load fingers, about a quarter of the current
-xcmn OUTN CMC cmn VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcmp OUTP CMC cmp VDD sky130_fd_pr__pfet_01v8_lvt w=52 l=1.5 ad=15.08 as=15.08 pd=104.6 ps=104.6   ; 4 load fingers, about a quarter of the current
+xcmn OUTN CMC cmn VDD sky130_fd_pr__pfet_01v8_lvt w=52 l=1.5 ad=15.08 as=15.08 pd=104.6 ps=104.6
 
 .ends espgmc_gmq2
