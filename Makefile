@@ -7,15 +7,17 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIG := signoff/espgmc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := response dc wake noise
+# offset is left out: its rows are sigmas over 30 mismatch samples
+TYPICAL_BENCHES := response trim noise distortion model range dc wake cmfb gm startup celloffset
+TYPICAL_JOBS ?= $(JOBS)
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT := build/layout/espgmc_biquad1.gds
 
 comma := ,
 space := $(subst ,, )
 CROSSINGS := crossings/espgmc_crossings.toml
-CROSSING_BENCHES := gm startup cmfb trim dc
-CROSSING_CORNERS := ss_hot_low ff_cold_low ff_hot_low ss_rc_low ff_rc_high
+CROSSING_BENCHES := gm startup cmfb trim dc wake response
+CROSSING_CORNERS := ss_hot_low ff_cold_low ss_rc_low ff_rc_high ff_rc_high_low
 CROSSING_JOBS ?= $(JOBS)
 
 WHOLE_RUN ?= build/signoff/espgmc
@@ -26,7 +28,11 @@ HD3_AMPLITUDES := 100,200,300,400,500
 HD3_CORNERS := tt:1.8 ss_cold:1.62 ff_hot:1.98
 HD3_JOBS ?= 2
 
-.PHONY: all typical test pytest signoff venv plots layout layout-png crossings twotone model-runs code-sweep \
+HEADROOM := headroom/espgmc_headroom.toml
+HEADROOM_CORNERS := tt ss_cold ff_hot ss_cold_rclow ff_hot_lowvdd
+HEADROOM_JOBS ?= 2
+
+.PHONY: all typical test pytest signoff venv plots layout layout-png crossings headroom twotone model-runs code-sweep \
 	trim-yield hd3-sweep hd3-table datasheet-tables clean
 
 all: typical
@@ -39,10 +45,9 @@ $(PYTHON): requirements.txt
 
 venv: $(PYTHON)
 
-typical: $(PYTHON)
-	@for bench in $(TYPICAL_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+# prints every figure and the rows that missed; fails only when a bench could not run
+typical: $(PYTHON) $(LAYOUT)
+	@$(PYTHON) -m espgmc.typical $(CONFIG) $(TYPICAL_BENCHES) --jobs $(TYPICAL_JOBS) --out build/typical
 
 test: pytest signoff
 
@@ -69,6 +74,12 @@ crossings: $(PYTHON) $(LAYOUT)
 	@mkdir -p build/crossings
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) \
 		-j $(CROSSING_JOBS) --out build/crossings/run | tee build/crossings/figures.txt
+
+# least Vds - Vdsat of every device group at rest, outside CI; device parameters need the schematic
+headroom: $(PYTHON)
+	@mkdir -p build/headroom
+	signoff sim $(HEADROOM) headroom --corner $(subst $(space),$(comma),$(HEADROOM_CORNERS)) --schematic \
+		-j $(HEADROOM_JOBS) --out build/headroom/run | tee build/headroom/figures.txt
 
 # two-tone transient of the trimmed filter against the trim's AC gains, outside CI
 twotone: $(PYTHON) $(LAYOUT)

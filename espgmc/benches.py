@@ -1,4 +1,4 @@
-"""Trimmed command benches of the whole filter: response, trim, noise, distortion, section.
+"""Trimmed command benches of the whole filter: response, trim, noise, distortion, section, range.
 
 Each run loads the filter once in one ngspice session, trims it at 27 C by
 the AC search below, then measures at the temperature that sign-off set.
@@ -24,6 +24,10 @@ TRIM_TEMP = 27.0
 TARGET_HZ = 50e6
 TONE_HZ = 10e6
 TONE_AMPLITUDE = 0.075
+# a tester trims at one supply; the part then runs over the whole range
+TRIM_VDD = 1.8
+RANGE_TEMPS = (0.0, 85.0)
+RANGE_SUPPLIES = (1.62, 1.98)
 
 
 def levels(netlist):
@@ -63,8 +67,9 @@ def harness(header, netlist, vdd):
 class Filter:
     """The whole filter in one session, with its trim pins."""
 
-    def __init__(self, deck=None, spice=None):
-        """`deck` may rewrite the harness text before it is loaded; `spice` is a session to reuse."""
+    def __init__(self, deck=None, spice=None, supply=None):
+        """`deck` may rewrite the harness text before it is loaded; `spice` is a session to reuse;
+        `supply` replaces the corner's supply in the loaded circuit."""
         try:
             header = os.environ["SIGNOFF_HEADER"]
             netlist = os.environ["SIGNOFF_NETLIST"]
@@ -72,15 +77,34 @@ class Filter:
             self.temp = float(os.environ["SIGNOFF_TEMP"])
         except KeyError as missing:
             raise SystemExit(f"sign-off variable {missing} is not set")
+        if supply is not None:
+            self.vdd = supply
         text = harness(header, netlist, self.vdd)
         self.spice = spice or Session()
         self.spice.load(deck(text) if deck else text)
         self.seeded = False
+        self.code = 0
 
     def set_code(self, code):
         for bit in range(5):
             level = self.vdd if (code >> bit) & 1 else 0.0
             self.spice.command(f"alter vt{bit} dc={level:g}")
+        self.code = code
+
+    def set_supply(self, vdd):
+        """Supply, enable and trim pins moved together; returns the supply of a new operating point."""
+        self.vdd = vdd
+        self.spice.command(f"alter vdd dc={vdd:g}")
+        self.spice.command(f"alter ven dc={vdd:g}")
+        self.set_code(self.code)
+        # ngspice falls back to a transient operating point without an error
+        if any("transient op" in line.lower() for line in self.spice.command("op")):
+            raise SpiceError(f"operating point at {vdd:g} V did not converge")
+        self.check_bias(analysis=None)
+        supply = self.spice.vector("v(vdd)").real[-1]
+        if abs(supply - vdd) > 1e-6:
+            raise SpiceError(f"supply reads {supply:.4f} V, not {vdd:g} V")
+        return supply
 
     def response(self, analysis="ac dec 100 1e5 1e9"):
         temp = self.spice.analysis(analysis)
@@ -157,7 +181,9 @@ def save(name, columns, header):
 
 
 def report(figures):
-    for name, value in figures.items():
+    """Print figures from a dict, or from (name, value) pairs where a name repeats."""
+    pairs = figures.items() if isinstance(figures, dict) else figures
+    for name, value in pairs:
         print(f"{name} = {value:.6g}")
 
 
@@ -266,13 +292,81 @@ def run_section(filt):
     }
 
 
+def shift_pct(values, reference):
+    """Absolute change of each value from the reference, in percent."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError(f"shift needs a list of values, got {values!r}")
+    if not np.isfinite(reference) or reference <= 0:
+        raise ValueError(f"reference must be positive, got {reference!r}")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"values must be positive, got {values!r}")
+    return np.abs(values / reference - 1) * 100
+
+
+def _tag(temp, vdd):
+    return f"{temp:g}c_{vdd:.2f}".replace(".", "v")
+
+
+def run_range(filt):
+    """One trim at 27 C and 1.8 V, then the corner over supply and temperature in the same session."""
+    if abs(filt.vdd - TRIM_VDD) > 1e-9:
+        raise SpiceError(f"range bench loaded at {filt.vdd} V, not {TRIM_VDD} V")
+    code, _ = trim_search(filt)
+    # the search ends on an operating point at the trim supply
+    trim_supply = filt.spice.vector("v(vdd)").real[-1]
+    if abs(trim_supply - TRIM_VDD) > 1e-6:
+        raise SpiceError(f"trimmed at {trim_supply:.4f} V, not {TRIM_VDD:g} V")
+    figures = [("trim_code", code), ("trim_temp_c", TRIM_TEMP), ("trim_vdd_v", trim_supply)]
+
+    # supply at 27 C and the trimmed code
+    filt.spice.temperature(TRIM_TEMP)
+    fc_by_supply = {}
+    for vdd in (TRIM_VDD, *RANGE_SUPPLIES):
+        supply = filt.set_supply(vdd)
+        temp, freq, gain = filt.response()
+        checked_trim_temperature(temp)
+        fc_by_supply[vdd] = measure.corner_frequency(freq, gain)
+        tag = _tag(TRIM_TEMP, vdd)
+        figures += [(f"vdd_v_{tag}", supply), (f"fc_mhz_{tag}", fc_by_supply[vdd] / 1e6)]
+    shifts = shift_pct([fc_by_supply[vdd] for vdd in RANGE_SUPPLIES], fc_by_supply[TRIM_VDD])
+    figures += [("supply_shift_pct", shift) for shift in shifts]
+
+    # temperature and supply together
+    rows = []
+    for target in RANGE_TEMPS:
+        filt.spice.temperature(target)
+        for vdd in RANGE_SUPPLIES:
+            supply = filt.set_supply(vdd)
+            temp, freq, gain = filt.response()
+            if abs(temp - target) > 1e-6:
+                raise SpiceError(f"measured at {temp} C, not {target:g} C")
+            fc = measure.corner_frequency(freq, gain)
+            error = shift_pct([fc], TARGET_HZ)[0]
+            rows.append((temp, supply, fc, error))
+            tag = _tag(target, vdd)
+            figures += [(f"measure_temp_c_{tag}", temp),
+                        (f"vdd_v_{tag}", supply),
+                        (f"fc_mhz_{tag}", fc / 1e6),
+                        ("fc_error_pct", error)]
+    save("range.txt", np.array(rows).T, "temp_c vdd_v fc_hz fc_error_pct")
+    return figures
+
+
+class RangeFilter(Filter):
+    def __init__(self):
+        super().__init__(supply=TRIM_VDD)
+
+
 BENCHES = {
     "response": run_response,
     "trim": run_trim,
     "noise": run_noise,
     "distortion": run_distortion,
     "section": run_section,
+    "range": run_range,
 }
+FILTERS = {"range": RangeFilter}
 
 
 def main(argv=None):
@@ -280,7 +374,7 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in BENCHES:
         raise SystemExit(f"usage: python3 -m espgmc.benches {{{','.join(BENCHES)}}}")
     try:
-        report(BENCHES[argv[0]](Filter()))
+        report(BENCHES[argv[0]](FILTERS.get(argv[0], Filter)()))
     except (SpiceError, ValueError) as failure:
         print(f"{argv[0]} failed: {failure}", file=sys.stderr)
         return 1

@@ -191,9 +191,15 @@ Use
 Two commands do all the set-up on a fresh machine:
 
 ```
-make          # simulates the filter at typical and prints its results
+make          # simulates the filter at typical, prints every figure and names the rows that missed
 make test     # pytest, the layout, then the whole sign-off run of each configuration
 ```
+
+`make` runs every bench of `signoff/espgmc.toml` at tt in one `signoff sim` call, except `offset`, whose rows
+are sigmas over 30 mismatch samples (about four minutes more). Its last lines name the rows that missed, and it
+exits non-zero only when a bench could not run. `make headroom`, outside CI, prints the least Vds - Vdsat of
+every device group of the filter at rest at the five corners of the lock, and its margin under the node swing,
+from the schematics (`headroom/espgmc_headroom.toml`).
 
 `make` creates a virtual environment in `.venv` and installs numpy, scipy, pytest and matplotlib into it
 from PyPI (`requirements.txt`). ngspice, its shared library `libngspice.so`, Magic, netgen, KLayout and
