@@ -20,6 +20,8 @@ _FIGURE = re.compile(rf"^[A-Za-z_]\w*={_NUMBER}(?:\.\.{_NUMBER})?(?:\(sigma {_NU
 _BENCH = re.compile(r"^([^\s:]+) ([^\s:]+)((?: [^\s:]+)*): (.*)$")
 _ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b[^:]*: (.*)$")
 _CLOSING = "Not a sign-off."
+# a long figure line ends with the count of figures it leaves out
+_MORE = re.compile(r" and \d+ more$")
 
 
 @dataclass
@@ -31,7 +33,7 @@ class Outcome:
 
 
 def _figures(payload):
-    items = payload.split(", ")
+    items = _MORE.sub("", payload).split(", ")
     return items if all(_FIGURE.match(item) for item in items) else None
 
 

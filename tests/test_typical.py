@@ -70,3 +70,20 @@ def test_exit_status_must_agree_with_the_rows():
 def test_empty_output_fails():
     outcome = typical.classify("", 0, ["dc"])
     assert outcome.failures == ["bench dc printed no figure"]
+
+
+def test_whole_typical_run_names_its_missed_rows():
+    benches = ["response", "trim", "noise", "distortion", "model", "range", "dc", "wake", "cmfb", "gm", "startup",
+               "celloffset"]
+    outcome = typical.classify(read("whole.txt"), 1, benches)
+    assert outcome.failures == []
+    assert sorted(outcome.missed) == ["corner_frequency_range", "dc_gain_range", "hd3_stretch", "supply_sensitivity"]
+    assert len(outcome.met) == 23
+    # a long line keeps the figures it prints
+    assert "gq1_delay_ps=119.68" in outcome.figures["model"]
+
+
+def test_count_of_left_out_figures_is_only_read_at_the_end():
+    assert typical.classify("dc tt: gain_db=0.1 and 3 more\n", 0, ["dc"]).failures == []
+    outcome = typical.classify("dc tt: gain_db=0.1 and 3 more, out_high=0.04\n", 0, ["dc"])
+    assert outcome.failures == ["bench dc: gain_db=0.1 and 3 more, out_high=0.04", "bench dc printed no figure"]
