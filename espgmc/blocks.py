@@ -98,7 +98,7 @@ GM_CELLS = [
     ("gfwd1", "espgmc_gm", "x1", "y1", "cmcy1"),
     ("gfb1", "espgmc_gm", "y1", "x1", "cmcx1"),
     ("gq1", "espgmc_gmq1", "x1", "x1", "cmcx1"),
-    ("gin2", "espgmc_gm", "y1", "x2", "cmcx2"),
+    ("gin2", "espgmc_gmin", "y1", "x2", "cmcx2"),
     ("gfwd2", "espgmc_gm", "x2", "y2", "cmcy2"),
     ("gfb2", "espgmc_gm", "y2", "x2", "cmcx2"),
     ("gq2", "espgmc_gmq2", "x2", "x2", "cmcx2"),

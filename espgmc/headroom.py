@@ -32,6 +32,7 @@ TRANSCONDUCTOR = {
 }
 ROLES = {
     "espgmc_gm": ("gm", TRANSCONDUCTOR),
+    "espgmc_gmin": ("gmin", TRANSCONDUCTOR),
     "espgmc_gmq1": ("gmq1", TRANSCONDUCTOR),
     "espgmc_gmq2": ("gmq2", TRANSCONDUCTOR),
     "espgmc_cmfb": ("cmfb", {
@@ -49,7 +50,7 @@ ROLES = {
 # power-down clamps and the enable inverter carry no current while enabled
 IDLE = {"espgmc_cmfb": {"xinvp", "xinvn", "xclampc", "xclampp", "xclampn"}}
 # cells whose OUTP and OUTN are signal nodes
-SIGNAL_CELLS = ("espgmc_gm", "espgmc_gmq1", "espgmc_gmq2", "espgmc_buffer")
+SIGNAL_CELLS = ("espgmc_gm", "espgmc_gmin", "espgmc_gmq1", "espgmc_gmq2", "espgmc_buffer")
 
 
 def is_mos(cell):
