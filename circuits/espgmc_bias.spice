@@ -94,9 +94,13 @@ xoc om om VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xod VCM om VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wake timer
-xrd on td VSS sky130_fd_pr__res_high_po w=0.35 l=130 $ about 130 kohm, with xcd 80 ns at tt; the l = 3 um tails and loads load the lines more
-xcd td VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
-xtd td PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets xcd in under 1 ns
+* xcd charges from a copy of a reference unit, so the boost lasts C/I like the line charge and
+* does not start counting until the multiplier runs (about 45 ns at ss, 0 C and 1.62 V).
+xte et PD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cuts the timer source in power-down
+xrte et st VDD sky130_fd_pr__res_high_po w=1 l=28 $ as xrv
+xtc td pm st VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 lf, as xmv
+xcd td VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.9 pF, boost ends near 100 ns at tt and 150 ns at ss_cold
+xtd td PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ resets xcd in under 1 ns
 xtn tdn td VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtp tdn td VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbn1 bstb on bx VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -106,16 +110,20 @@ xbp2 bstb tdn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 xbsn bst bstb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the boost switches
 xbsp bst bstb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, low leakage in power-down
 
-* Each boost branch is a complete copy of its line reference at four times the current,
-* joined to the line by a switch. The switch carries almost no current when the line has
-* settled and opens before the branch current stops, so the line does not step.
+* Each boost branch is a copy of its line reference at four times the current, joined to the
+* line by a switch. The switch carries almost no current when the line has settled and opens
+* before the branch current stops, so the line does not step.
 
 * vbn boost
 xgnn pnb bst pg VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgnp pnb bstb pg VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhn pnb bst VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after xwn opens
-xsnb enb pnb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=83.72 l=0.5 ad=24.2788 as=24.2788 pd=168.02 ps=168.02 $ four times the vbn reference
-xenb enb on bn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* xsnb is held below four times xsn because vbn must never sit above its final value while
+* the nodes rise from VSS. The tails would then hold the node common mode down, and a 5 mV
+* excess costs 4% of wake at ss_cold. The pg mirror gains up to 10% at 1.98 V, so this runs
+* at 0.85 to 0.96 of four times xsn, and vbn settles in about 5 ns when xwn opens.
+xsnb enb pnb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=84 l=0.5 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 14 times xpg (3 lf), 3.5 times xsn
+xenb enb on bn VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ lvt and wide, a standard switch starves xsnb at 1.62 V
 xdnb bn bn VSS VSS sky130_fd_pr__nfet_01v8 w=576 l=3 ad=167.04 as=167.04 pd=1152.58 ps=1152.58 $ four times xdn
 xwn bn bst VBN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 mA while slewing
 
@@ -123,12 +131,13 @@ xwn bn bst VBN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.5
 xgbn pbb bst pg VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgbp pbb bstb pg VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhb pbb bst VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after xwb opens
-xsbb ebb pbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13.52 l=0.5 ad=3.9208 as=3.9208 pd=27.62 ps=27.62 $ four times the vbb reference
-xebb ebb on bb VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsbb ebb pbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8/3 of xpg, so four times xsb
+xebb ebb on bb VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xenb
 xdbb bb bb VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ four times xdb
 xwb bb bst VBB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbp boost
+* Keep xkpb, xrpb and xdpb exactly N = 4 times xkp, xrp and xdp.
 xgpn nmb bst ng VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgpp nmb bstb ng VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhp nmb bstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after the switch opens
@@ -142,7 +151,7 @@ xwpp bp bstb VBP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40
 xgcn pcb bst pc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgcp pcb bstb pc VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhc pcb bst VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns off after the switch opens
-xecb ecb PD VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xecb ecb PD VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ four times xesc
 xscb bc pcb ecb VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=0.5 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ four times xsc
 xdcb bc bc xcb VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ four times xdc
 xlcb xcb xcb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ four times xlc
