@@ -302,3 +302,40 @@ response_corners
    The resistor's share is barred from correction by the project row gm_tracking, which holds Gm R within
    1% at every corner, so the row stays open with 1.56 dB as its best figure. Holding Q1 against temperature
    would leave about 1 dB at ss_cold (estimate, not simulated).
+
+Fourth release
+--------------
+
+Figures in this part are from the schematic with the first section extracted, in the sign-off ``wake``
+and ``startup`` benches at the corner named, unless a development run is named.
+
+Wake boost too short with low passives
+   ``wake`` read 8.43% at ss_cold_rclow against the 2% limit. Every enable read about -99% at 100 ns and
+   -8% at 200 ns. The boost was timed by a ``res_high_po`` and MIM product, which is shortest with low
+   passives, and it started counting at the enable edge while the multiplier at ss and 0 C takes about
+   45 ns to start. The boost ended near 65 ns with VBP still 0.3 V from its final value. ``xcd`` now charges
+   from ``xtc``, a copy of the 1 lf unit ``xmv`` with its resistor, so the boost lasts C/I like the line
+   charge and counts only once the reference runs. It reads 97.5 ns at tt, 144.7 ns at ss_cold, 66.1 ns at
+   ff_hot and 101.7 ns at ss_cold_rclow (``startup``). A capacitor 26 um square read 1.89% at ss_cold and
+   2.61% at ss_cold_rclow, and one 34 um square read 1.22% at ss_cold (development runs of the first two
+   enables), so ``xcd`` is 30 um square.
+
+Boost sources starved at 1.62 V
+   With the boost held on in a development run at ss_cold_rclow, VBN and VBB sat 40 mV below their final
+   values, and the VBN branch delivered 450 uA against 1.09 mA. The ``nfet_01v8`` power-down switches in
+   the drains of ``xsnb`` and ``xsbb`` had 0.85 V of gate drive above a source near 0.77 V and dropped
+   0.78 V, which pushed the sources into triode. These switches are now ``nfet_01v8_lvt`` at twice the
+   width and drop about 0.15 V. ``xecb`` is four times ``xesc`` as well.
+
+Exact VBN boost held the node common mode down
+   With ``xsnb`` at exactly four times ``xsn`` (w = 96 um), VBN sat about 5 mV above its final value during
+   the boost at ss_cold, because the ``pg`` mirror gains up to 10% where its drains see more voltage.
+   The tails then held the second section's Y nodes low, and ``wake`` read 5.16% at ss_cold and 2.28% at
+   ss_cold_rclow (development runs). Twelve times ``xpg`` read 0.95% and 0.62%, and fourteen times read
+   0.89% and 0.48%. ``xsnb`` is now fourteen times ``xpg`` (3.5 times ``xsn``), which leaves VBN 2 to 10 mV
+   low during the boost. VBN settles within about 5 ns when ``xwn`` opens. The third release passed at
+   ss_cold only because its starved VBN branch had the same effect. The margin comes from the Y2
+   common-mode loop, which gains only about a tenth of the tail current while it slews.
+
+   ``wake`` now reads 0.072% at tt, 0.835% at ss_cold, 0.109% at ff_hot and 0.518% at ss_cold_rclow.
+   ``power_mw`` reads 7.98 mW at tt, and ``powerdown_ua`` reads 0.91 uA at ff_hot (previously 0.88 uA).
