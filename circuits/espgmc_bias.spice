@@ -25,13 +25,13 @@ xrs9 rs8 VSS VSS sky130_fd_pr__res_high_po w=4 l=17.7
 xrs10 rs rs10 VSS sky130_fd_pr__res_high_po w=4 l=17.7
 xrs11 rs10 rs11 VSS sky130_fd_pr__res_high_po w=4 l=17.7
 xrs12 rs11 VSS VSS sky130_fd_pr__res_high_po w=4 l=17.7
-xr3 VDD s3 VDD sky130_fd_pr__res_high_po w=4 l=28 $ 4 lf, degenerated for matching
+xr3 VDD s3 VDD sky130_fd_pr__res_high_po w=4 l=14 $ 4 lf, 0.1 V of degeneration leaves xc2 in saturation at 1.62 V, slow and cold
 xm3 nm pm s3 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xr4 VDD s4 VDD sky130_fd_pr__res_high_po w=4 l=28
+xr4 VDD s4 VDD sky130_fd_pr__res_high_po w=4 l=14
 xm4 pm pm s4 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * cascode bias
-xrv VDD sv VDD sky130_fd_pr__res_high_po w=1 l=28
+xrv VDD sv VDD sky130_fd_pr__res_high_po w=1 l=14
 xmv vc pm sv VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 lf
 xdv vc vc VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ puts the core drains near 0.3 V
 
@@ -45,19 +45,19 @@ xsv pm kick vc VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 xss kick nm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends the kick once nm passes threshold
 
 * distribution lines
-xrfn VDD sfn VDD sky130_fd_pr__res_high_po w=3 l=28
+xrfn VDD sfn VDD sky130_fd_pr__res_high_po w=3 l=14
 xfn ng pm sfn VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 3 lf
 xng ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 60 uA, wide enough to avoid narrow-width shift
 xfp pg ng VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xpg pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 uA, boost and replica sources
 
 * vbn
-xrsn VDD ssn VDD sky130_fd_pr__res_high_po w=12 l=28
+xrsn VDD ssn VDD sky130_fd_pr__res_high_po w=12 l=14
 xsn VBN pm ssn VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 12 lf
 xdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=2 ad=52.2 as=52.2 pd=360.6 ps=360.6 $ 12 tf
 
 * vbb
-xrsb VDD ssb VDD sky130_fd_pr__res_high_po w=2 l=28
+xrsb VDD ssb VDD sky130_fd_pr__res_high_po w=2 l=14
 xsb VBB pm ssb VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 lf
 xdb VBB VBB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 tf
 
@@ -97,7 +97,7 @@ xod VCM om VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 * xcd charges from a copy of a reference unit, so the boost lasts C/I like the line charge and
 * does not start counting until the multiplier runs (about 45 ns at ss, 0 C and 1.62 V).
 xte et PD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cuts the timer source in power-down
-xrte et st VDD sky130_fd_pr__res_high_po w=1 l=28 $ as xrv
+xrte et st VDD sky130_fd_pr__res_high_po w=1 l=14 $ as xrv
 xtc td pm st VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 lf, as xmv
 xcd td VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.9 pF, boost ends near 100 ns at tt and 150 ns at ss_cold
 xtd td PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ resets xcd in under 1 ns
