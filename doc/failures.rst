@@ -339,3 +339,38 @@ Exact VBN boost held the node common mode down
 
    ``wake`` now reads 0.072% at tt, 0.835% at ss_cold, 0.109% at ff_hot and 0.518% at ss_cold_rclow.
    ``power_mw`` reads 7.98 mW at tt, and ``powerdown_ua`` reads 0.91 uA at ff_hot (previously 0.88 uA).
+
+Loads out of saturation at the low supply
+   With the loads at about 0.45 V of overdrive and 0.2 V of source drop, ``dc`` read -1.43 dB at
+   ff_hot_lowvdd and -0.56 dB at ss_cold_rclow, and ``wake`` read 100 at ff_hot_lowvdd because the final
+   value was 15% low. The fixed loads are now 25 um per finger at l = 2 um with a 7.5 kohm resistor
+   (0.25 V of overdrive and 0.15 V of drop at tt), the CMC loads 13 um per finger at l = 1.5 um, and the
+   VBP reference and its boost follow the same finger. The tails run at about 0.15 V of overdrive on a TF
+   of w = 15 um, l = 2 um, and every VBN and VBB mirror follows it. ``dc`` reads -0.30 to +0.07 dB over
+   the five corners at 1.62 and 1.98 V and 0 and 85 C (development run of ``dc_gain_range``).
+
+CMC level of the new loads
+   At the lower overdrive the CMC load needs about 0.1 V less source-gate voltage, which the CMFB output
+   could not reach at ff_hot: the reference legs turned off and the nodes sat at 1.30 V, with the pairs in
+   triode (``dc`` read +5.9 dB). The CMFB follower is now ``nfet_01v8_lvt``, which lifts CMC by about
+   0.1 V. The node common mode still spreads from about 80 mV below VCM at ss_cold_rclow to 95 mV above
+   at ff_hot (operating points of the whole filter), because the amplifier gains only about 1.4 from the
+   node to CMC while the PMOS source-gate voltage moves more over process and temperature than the
+   follower's. Stronger reference legs narrowed that spread to about 135 mV only; it is open.
+
+DC loss of the filter
+   The finite Y-node resistance costs about 0.3 dB of DC gain at tt and 0.6 dB hot at 1.62 V, most of it
+   in the second section, whose damping cell is 1.85 times the unit. The second section's input cell is
+   now ``espgmc_gmin``, the unit cell with its degeneration resistor 5.6% shorter (Gm 3.5% higher).
+
+Multiplier cascode in triode at 1.62 V, slow and cold
+   The supply-ramp case of ``startup`` read 262 ns at ss_cold_rclow. The right cascode of the core
+   (``xc2``) kept 79 mV of Vds against 85 mV of Vdsat, so the reference moved by 2% while the supply went
+   from 90% to its final value. The multiplier mirror and every line source on ``pm`` now drop 0.1 V in
+   their resistors instead of 0.2 V (l = 14 um). The reference moves by 0.7% over the same ramp, and
+   ``startup`` reads at most 58 ns at the five corners.
+
+Trim reach after the load change
+   The wider load drains moved code 31 at ff_hot to 49.61 MHz, outside the 1% margin. The bank units are
+   now 3.96 um square (LSB 4.26 um): code 0 at ss_cold reads 50.82 MHz and code 31 at ff_hot 49.13 MHz,
+   with the largest step 1.88% (``trim``, development runs).
