@@ -374,3 +374,12 @@ Trim reach after the load change
    The wider load drains moved code 31 at ff_hot to 49.61 MHz, outside the 1% margin. The bank units are
    now 3.96 um square (LSB 4.26 um): code 0 at ss_cold reads 50.82 MHz and code 31 at ff_hot 49.13 MHz,
    with the largest step 1.88% (``trim``, development runs).
+
+Y loops read as positive feedback at ss_cold_rclow
+   The ``cmfb`` bench stopped at ss_cold_rclow because the Y1 and Y2 return ratios start near -180 deg at
+   1 kHz. A closed-loop common-mode current step of 2 uA into each node pair of the whole filter
+   (``python3 -m espgmc.cmstep``, a development tool) settles without overshoot in about 60 ns there, so the
+   loops are stable and the bench was wrong. With the nodes 65 to 85 mV below VCM the tails sit near triode,
+   and a cell's current then follows its input common mode, which gives the cut Y loop one open-loop pole in
+   the right half plane. The bench now measures such a loop and prints ``<loop>_rhp_poles = 1``; plain
+   positive feedback still fails. ``cmfb`` reads 76.3 deg worst at ss_cold_rclow (development run).

@@ -40,6 +40,13 @@ def stability(freq, loop):
 
     The margin is the least over every unity crossing. A loop that starts below unity,
     never falls through it, or is not negative feedback at the lowest frequency raises.
+
+    A loop gain that starts near -180 deg and whose phase rises towards -90 deg through its
+    first pole has that pole in the right half plane: the circuit with the loop's amplifier
+    nulled is unstable, and the loop, closed, is stable when its gain stays above unity up to
+    a crossing with phase margin (one counter-clockwise encirclement of -1). Such a loop is
+    measured like any other and reported with rhp_poles = 1. A loop that starts near -180 deg
+    with its phase falling is positive feedback and raises.
     """
     freq = np.asarray(freq, dtype=float)
     loop = np.asarray(loop, dtype=complex)
@@ -55,8 +62,13 @@ def stability(freq, loop):
     if gain[0] <= 1:
         raise ValueError(f"loop gain at {freq[0]:.3g} Hz is {gain[0]:.3g}, below unity")
     phase = np.degrees(np.unwrap(np.angle(loop)))
+    rhp_poles = 0
     if abs(phase[0]) > 45:
-        raise ValueError(f"loop phase at {freq[0]:.3g} Hz is {phase[0]:.1f} deg, not negative feedback")
+        phase -= 360 * np.round((phase[0] + 180) / 360)
+        first_pole = np.flatnonzero(gain < gain[0] / np.sqrt(2))
+        if abs(phase[0] + 180) > 45 or first_pole.size == 0 or phase[first_pole[0]] < phase[0] + 20:
+            raise ValueError(f"loop phase at {freq[0]:.3g} Hz is {phase[0]:.1f} deg, not negative feedback")
+        rhp_poles = 1
 
     log_gain = np.log10(gain)
     log_freq = np.log10(freq)
@@ -73,6 +85,7 @@ def stability(freq, loop):
         "dc_gain_db": 20 * log_gain[0],
         "crossover_hz": crossover,
         "margin_deg": margin,
+        "rhp_poles": rhp_poles,
     }
 
 
@@ -273,6 +286,7 @@ def run_cmfb(bench):
         figures[f"{name}_crossover_mhz"] = result["crossover_hz"] / 1e6
         figures[f"{name}_worst_code"] = result["code"]
         figures[f"{name}_phase_margin_deg"] = result["margin_deg"]
+        figures[f"{name}_rhp_poles"] = result["rhp_poles"]
 
     # the replica loop sees no node capacitance, so one code will do
     temp, freq, loop = bench.loop_gain("vcm")

@@ -55,6 +55,19 @@ def test_loop_below_unity_fails():
         loops.stability(FREQ, two_pole(FREQ, 0.5, 1e4, 1e9))
 
 
+def test_right_half_plane_pole_is_measured():
+    # -A / (1 - s/p1) / (1 + s/p2): the nulled circuit is unstable, the closed loop is not
+    s = 2j * np.pi * FREQ
+    loop = -1000 / ((1 - s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * 1e9)))
+    crossover, _ = two_pole_answer(1000, 1e4, 1e9)
+    margin = math.degrees(math.atan(crossover / 1e4) - math.atan(crossover / 1e9))
+    result = loops.stability(FREQ, loop)
+    assert result["rhp_poles"] == 1
+    assert result["crossover_hz"] == pytest.approx(crossover, rel=0.01)
+    assert result["margin_deg"] == pytest.approx(margin, abs=0.3)
+    assert loops.stability(FREQ, two_pole(FREQ, 1000, 1e4, 1e9))["rhp_poles"] == 0
+
+
 def test_positive_feedback_fails():
     with pytest.raises(ValueError, match="not negative feedback"):
         loops.stability(FREQ, two_pole(FREQ, 1000, 1e4, 1e8, sign=-1))

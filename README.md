@@ -16,6 +16,23 @@ filter at transistor level at every corner and over mismatch, with the first sec
 corner, the production trim procedure and the datasheet (`doc/datasheet.rst`). Everything not met is
 listed in `signoff/pending`.
 
+Fourth release, in progress
+---------------------------
+
+The results table above is from the third release's CI run. The circuits of this tree have the fourth
+release's load stack: fixed loads at about 0.25 V of overdrive with 0.15 V of source drop, tails at
+l = 2 um, an ``nfet_01v8_lvt`` CMC follower, a scaled input cell ``espgmc_gmin`` (``circuits/espgmc_gmin.spice``)
+in the second section, a boost timer charged from a mirror of the reference, a multiplier mirror at 0.1 V
+of degeneration and 3.96 um trim units. Development runs of single benches on it (schematic with the
+first section extracted) read: ``dc`` -0.30 to +0.07 dB over the five corners at 1.62 and 1.98 V and 0
+and 85 C; ``wake`` 0.35% worst; ``startup`` 58 ns worst; corner within 4.96% after one 1.8 V trim at
+every corner, supply and temperature (``range``); supply sensitivity 1.37% worst; noise 336 uV worst of
+four corners; HD3 -44.3 dBc worst of four corners; offset sigma 3.96 mV; trim reach 50.82 MHz (code 0,
+ss_cold) and 49.13 MHz (code 31, ff_hot) with a largest step of 1.88%; model agreement 0.32% worst;
+``cmfb`` 72.9 deg worst; ``section_peaking`` 2.89 to 2.95 dB extracted. No whole sign-off run has been
+made on these circuits yet. Open items are listed in ``signoff/pending`` and the failures met in
+``doc/failures.rst``.
+
 Block diagram
 -------------
 
