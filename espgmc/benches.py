@@ -39,6 +39,14 @@ def levels(netlist):
     return [ROOT / "circuits" / f"{cell}.spice" for cell in CELLS if f".subckt {cell} " not in text]
 
 
+def environment():
+    """Header, netlist and supply that sign-off gives a command bench."""
+    try:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise SystemExit(f"sign-off variable {missing} is not set")
+
+
 def harness(header, netlist, vdd):
     includes = [f".include {header}", f".include {netlist}"]
     includes += [f".include {level}" for level in levels(netlist)]

@@ -6,7 +6,6 @@ It uses that folder's header and netlist, so the corner is the folder's.
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -85,12 +84,7 @@ def main(argv=None):
         vdd = float(next(line.split("=")[1] for line in header.read_text().splitlines()
                          if line.startswith(".param vdd=")))
     else:
-        try:
-            header = os.environ["SIGNOFF_HEADER"]
-            netlist_path = os.environ["SIGNOFF_NETLIST"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise SystemExit(f"give a run folder or set {missing}")
+        header, netlist_path, vdd = benches.environment()
     try:
         nodes = pairs(netlist_path)
         spice = Session()

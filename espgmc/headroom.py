@@ -175,12 +175,7 @@ def at_rest(deck, vdd):
 
 
 def run_headroom():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        path = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise SystemExit(f"sign-off variable {missing} is not set")
+    header, path, vdd = benches.environment()
     still, rising = at_rest(benches.harness(header, path, vdd), vdd)
     texts = [Path(path).read_text()] + [level.read_text() for level in benches.levels(path)]
     grouped = devices(texts, still)

@@ -203,12 +203,7 @@ def harness(header, netlist_path, vdd):
 
 class LoopBench:
     def __init__(self):
-        try:
-            header = os.environ["SIGNOFF_HEADER"]
-            netlist_path = os.environ["SIGNOFF_NETLIST"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise SystemExit(f"sign-off variable {missing} is not set")
+        header, netlist_path, self.vdd = benches.environment()
         self.text, self.loops = harness(header, netlist_path, self.vdd)
         self.spice = Session()
         self.power_up()
