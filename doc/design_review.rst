@@ -268,3 +268,98 @@ extracted and the rest schematic. Block figures name their own bench runs.
      - minor
      - K chosen from a simulated sweep of Gm R.
      - ``gm`` bench.
+
+Review of the third release
+---------------------------
+
+Figures in this part come from single-bench development runs on the fourth release's circuits
+(``signoff sim signoff/espgmc.toml BENCH --corner ...``, schematic with the first section extracted)
+unless another run is named. Findings 42 to 45 concern the layout of the fifth release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure
+   * - 34
+     - Loads at about 0.45 V of overdrive leave saturation at 1.62 V: DC gain -1.43 dB at ff, 85 C,
+       1.62 V.
+     - blocker
+     - Loads at about 0.25 V of overdrive and 0.15 V of source drop, tails at about 0.15 V on l = 2 um,
+       lvt CMC follower, scaled input cell in the second section.
+     - ``dc_gain`` and ``dc_gain_range``: -0.30 to +0.07 dB over the five corners at 1.62 and 1.98 V and
+       0 and 85 C.
+   * - 35
+     - The corner frequency moves with the supply (-3.8% from 1.8 to 1.62 V at tt).
+     - major
+     - Finding 34's headroom.
+     - ``corner_frequency_range`` 4.96% worst and ``supply_sensitivity`` 1.37% worst over the five corners
+       (``range`` bench).
+   * - 36
+     - Wake 8.43% at ss_cold_rclow, the boost timed by an RC product.
+     - blocker
+     - Timer capacitor charged from a mirror of the reference, boost sources as line copies, lvt
+       power-down switches in the boost drains.
+     - ``wake`` 0.35% worst over the five corners.
+   * - 37
+     - VCM sigma of 20.8 mV over the ``gm`` bench's samples.
+     - major
+     - Not built on this tree; listed in ``signoff/pending`` (``vcm_sigma``).
+     - About 20 mV at every corner (30 samples of ``gm``).
+   * - 38
+     - The ``gm`` bench drives the cell at 1.0 V instead of VCM.
+     - major
+     - Not built on this tree; listed in ``signoff/pending`` (``gm_bench_at_vcm``).
+     - ``gm_tracking`` 0.6068 to 0.6123 at 1.0 V, missed at ss_cold_rclow.
+   * - 39
+     - Trim reach margins of +0.8% and -0.16%.
+     - major
+     - Bank units 3.96 um square.
+     - ``trim_reach_high_margin`` 50.82 MHz at ss_cold, ``trim_reach_low_margin`` 49.13 MHz at ff_hot,
+       ``trim_step`` 1.88%.
+   * - 40
+     - The ``cmfb`` bench stops at slow devices with low passives.
+     - major
+     - A closed-loop common-mode step showed stable loops with an open-loop right-half-plane pole in the
+       cut Y loops; the bench measures such loops.
+     - ``cmfb_stability`` 76.3 deg worst at ss_cold_rclow, 72.9 deg worst over the five corners.
+   * - 41
+     - ``make`` stops at the first missed row.
+     - major
+     - The typical target runs every bench at tt and lists missed rows.
+     - ``make`` from a clean clone.
+   * - 46
+     - Correction of finding 19.
+     - none
+     - none
+     - ``noise`` 340 uV worst (ff_hot).
+   * - 47
+     - The replica's fraction of VBN gives the least tail Vds where the tail overdrive is highest.
+     - blocker
+     - Not built on this tree; listed in ``signoff/pending`` (``vcm_replica_target``). The tails at
+       l = 2 um gained about 40 mV of margin at ff_hot_lowvdd.
+     - ``dc_gain`` at ff_hot_lowvdd as in finding 34.
+   * - 48
+     - Reach margins and the 2% step compete for the same span.
+     - blocker
+     - Units 3.96 um square; the off-state capacitance was not re-extracted.
+     - As finding 39.
+   * - 49
+     - Code-0 reach with fast transistors and high passives is in no corner of the lock.
+     - major
+     - ``ff_rc_high_low`` added to the crossing set.
+     - Not rerun on this tree (``crossing_runs`` in ``signoff/pending``).
+   * - 50
+     - The HD3 widening moves Gm R.
+     - major
+     - The widening was not made.
+     - ``hd3_stretch`` -44.3 dBc worst.
+   * - 51
+     - Lower load overdrive raises VBP's gate charge and the load noise.
+     - major
+     - Loads at l = 2 um with about the third release's gate area; noise rebudgeted.
+     - ``wake`` as finding 36; ``noise`` 335 to 340 uV.
