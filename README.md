@@ -10,28 +10,12 @@ transconductance follows 1/R and the corner frequency follows one RC product, wh
 trim corrects once in production. The filter is powered
 down between bursts and settles within 200 ns of each enable.
 
-The circuits are hand-written SPICE on the PDK under `$PDK_ROOT/sky130A`. This release holds the whole
-filter at transistor level at every corner and over mismatch, with the first section drawn by a
+The circuits are hand-written SPICE on the PDK under `$PDK_ROOT/sky130A`. The whole filter is held at
+transistor level at five corners, two of them crossings of slow or fast transistors with low passives at
+1.62 V, over the supply and temperature range for its DC gain and trimmed corner, and over mismatch, with the first section drawn by a
 `klayout.db` script and simulated from its extraction, a Python model built from block benches at each
 corner, the production trim procedure and the datasheet (`doc/datasheet.rst`). Everything not met is
 listed in `signoff/pending`.
-
-Fourth release, in progress
----------------------------
-
-The results table above is from the third release's CI run. The circuits of this tree have the fourth
-release's load stack: fixed loads at about 0.25 V of overdrive with 0.15 V of source drop, tails at
-l = 2 um, an ``nfet_01v8_lvt`` CMC follower, a scaled input cell ``espgmc_gmin`` (``circuits/espgmc_gmin.spice``)
-in the second section, a boost timer charged from a mirror of the reference, a multiplier mirror at 0.1 V
-of degeneration and 3.96 um trim units. Development runs of single benches on it (schematic with the
-first section extracted) read: ``dc`` -0.30 to +0.07 dB over the five corners at 1.62 and 1.98 V and 0
-and 85 C; ``wake`` 0.35% worst; ``startup`` 58 ns worst; corner within 4.96% after one 1.8 V trim at
-every corner, supply and temperature (``range``); supply sensitivity 1.37% worst; noise 336 uV worst of
-four corners; HD3 -44.3 dBc worst of four corners; offset sigma 3.96 mV; trim reach 50.82 MHz (code 0,
-ss_cold) and 49.13 MHz (code 31, ff_hot) with a largest step of 1.88%; model agreement 0.32% worst;
-``cmfb`` 72.9 deg worst; ``section_peaking`` 2.89 to 2.95 dB extracted. No whole sign-off run has been
-made on these circuits yet. Open items are listed in ``signoff/pending`` and the failures met in
-``doc/failures.rst``.
 
 Block diagram
 -------------
@@ -51,48 +35,54 @@ per side, so omega0 = 2 Gm / C, Q = Gm / Gmq and the DC gain is Gm1 / Gm3.
 Results
 -------
 
-Figures copied from `spec/table.md` of the CI run of this release (signoff 1.6c, `.ci/run` on a clean
-clone, which runs `signoff run` on both configurations): `signoff/espgmc.toml` ended SIGNOFF OPEN, with the
-first section simulated from its capacitance-only extraction and the rest from the schematic ("on the
-schematic" in the status column below stands for that), and `signoff/espgmc_biquad1.toml` ended SIGNOFF
-PASS with DRC, LVS, extraction and the planted layout fault. Corners are tt (27 C, 1.8 V), ss_cold (ss, 0 C,
-1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, resistors and capacitors low). The two
-model rows compare the Python model with the transistors. Both planted circuit faults were caught.
+Figures copied from `spec/table.md` of the CI run of this tree (signoff 1.6c, `.ci/run` on a clean clone
+with an empty HOME, 592 s on 8 cores, which runs `signoff run` on both configurations):
+`signoff/espgmc.toml` ended SIGNOFF OPEN, with the first section simulated from its capacitance-only
+extraction and the rest from the schematic ("on the schematic" in the status column below stands for
+that), and `signoff/espgmc_biquad1.toml` ended SIGNOFF PASS with DRC, LVS, extraction and the planted
+layout fault. Corners are tt (27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, resistors and capacitors high),
+ff_hot (ff, 85 C, 1.98 V, resistors and capacitors low), ss_cold_rclow (ss, 0 C, 1.62 V, resistors and
+capacitors low) and ff_hot_lowvdd (ff, 85 C, 1.62 V, resistors and capacitors low). Both planted circuit
+faults were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz | at most 1 | 0.34724 | dB | tt | 0.34724 | 0.34724 | met on the schematic |
-| Attenuation at 200 MHz relative to 1 MHz, trimmed | at least 40 | 45.749 | dB | ss_cold | 45.749 | 48.915 | met on the schematic |
-| -3 dB corner within 10% of 50 MHz at 0 and 85 C after one trim at 27 C | at most 10 | 4.482 | % | ss_cold temp=85 | 1.3026 | 4.482 | met on the schematic |
-| Differential output within 2% of final 200 ns after enable, 200 mV DC input held | at most 2 | 1.3107 | % | ss_cold | 0.017375 | 1.3107 | met on the schematic |
-| Output noise from 1 to 100 MHz, trimmed, from .noise | at most 400 | 299.99 | uV | ss_cold | 296.44 | 299.99 | met on the schematic |
-| HD3 at 10 MHz for a 300 mVpp differential input, trimmed | at most -40 | -45.415 | dBc | ss_cold | -47.367 | -45.415 | met on the schematic |
-| HD3 at 10 MHz for a 300 mVpp differential input, trimmed (stretch) | at most -50 | -45.415 | dBc | ss_cold | -47.367 | -45.415 | missed on the schematic (stretch) |
-| DC gain from input to buffered output | at least -0.5, at most 0.5 | -0.39141 | dB | ss_cold | -0.39141 | -0.20895 | met on the schematic |
-| Output offset sigma at trim code 0 | at most 5 | 2.5592 | mV | tt, sigma of 30 samples | 2.5592 | 2.5592 | met on the schematic |
-| Output offset sigma at trim code 31 | at most 5 | 2.5592 | mV | tt, sigma of 30 samples | 2.5592 | 2.5592 | met on the schematic |
-| Enabled power at 1.8 V | at most 10 | 7.9809 | mW | tt | 7.9809 | 7.9809 | met on the schematic |
-| Supply current while powered down, fast corner, 85 C (stretch) | at most 2 | 0.88389 | uA | ff_hot | 0.88389 | 0.88389 | met on the schematic (stretch) |
-| Largest change of the corner frequency between adjacent trim codes, 27 C | at most 2 | 1.8289 | % | ss_cold | 1.6099 | 1.8289 | met on the schematic |
-| Corner frequency at trim code 0 (least capacitance) reaches 50 MHz, 27 C | at least 50 | 50.396 | MHz | ss_cold | 50.396 | 70.392 | met on the schematic |
-| Corner frequency at trim code 31 (most capacitance) reaches 50 MHz, 27 C | at most 50 | 49.923 | MHz | ff_hot | 32.726 | 49.923 | met on the schematic |
-| Two-tone production trim lands within one code of the 32-code AC sweep | at most 1 | 1 | codes | ff_hot | 0 | 1 | met on the schematic |
-| Phase margin of the common-mode feedback loop at the most heavily loaded integrating node | at least 45 | 71.46 | deg | tt | 71.46 | 87.78 | met on the schematic |
-| Bias reference current within 1% of final after enable, from the powered-down state | at most 100 | 74.754 | ns | ss_cold | 0 | 74.754 | met on the schematic |
-| Model against transistors on the trimmed corner frequency | at most 2 | 0.38004 | % | ff_hot | 0.05246 | 0.38004 | met on the schematic |
-| DC gain at the fast corner and 85 C with the supply at 1.62 V | at least -0.5, at most 0.5 | -1.4317 | dB | ff_hot vdd=1.62 | -1.4317 | -1.4317 | missed on the schematic |
-| -3 dB corner within 10% of 50 MHz at 0 and 85 C after one trim at 27 C, fast corner at 1.62 V | at most 10 | 8.3754 | % | ff_hot temp=85 vdd=1.62 | 3.8887 | 8.3754 | met on the schematic |
-| HD3 at 10 MHz for a 300 mVpp differential input, trimmed, fast corner and 85 C at 1.62 V | at most -40 | -47.44 | dBc | ff_hot vdd=1.62 | -47.44 | -47.44 | met on the schematic |
-| Phase margin of the VCM replica amplifier loop in the bias block | at least 45 | 79.648 | deg | tt | 79.648 | 80.022 | met on the schematic |
-| Unit transconductance times one degeneration resistor, within 1% of its typical 0.6134 | at least 0.6073, at most 0.6196 | 0.61698 | 1 | ff_hot | 0.61088 | 0.61698 | met on the schematic |
-| Relative sigma of the unit transconductance times one degeneration resistor over mismatch | at most 0.005 | 0.0032307 | 1 | tt, sigma/mean of 30 samples | 0.0032307 | 0.0032307 | met on the schematic |
-| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz, every corner | at most 1 | 1.564 | dB | ss_cold | 0.34724 | 1.564 | missed on the schematic |
-| Largest corner step between adjacent codes over the 32 codes at 27 C, from the model built from the block benches | at most 2 | 1.8531 | % | ss_cold | 1.6598 | 1.8531 | met on the schematic |
-| Gain peaking of the first section over its DC gain at the trimmed code, Q of 1.307 within 5% | at least 2.65, at most 3.37 | 2.6891 | dB | ss_cold | 2.6891 | 2.8426 | met on the extracted layout |
+| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz | at most 1 | 0.11407 | dB | tt | 0.11407 | 0.11407 | met on the schematic |
+| Attenuation at 200 MHz relative to 1 MHz, trimmed | at least 40 | 47.062 | dB | ss_cold_rclow | 47.062 | 49.217 | met on the schematic |
+| -3 dB corner within 10% of 50 MHz at 0 and 85 C after one trim at 27 C | at most 10 | 3.9904 | % | ff_hot_lowvdd temp=85 | 0.49073 | 3.9904 | met on the schematic |
+| Differential output within 2% of final 200 ns after enable, 200 mV DC input held | at most 2 | 0.34313 | % | ss_cold | 0.023549 | 0.34313 | met on the schematic |
+| Output noise from 1 to 100 MHz, trimmed, from .noise | at most 400 | 340.16 | uV | ff_hot | 279.04 | 340.16 | met on the schematic |
+| HD3 at 10 MHz for a 300 mVpp differential input, trimmed | at most -40 | -44.341 | dBc | ss_cold | -48.474 | -44.341 | met on the schematic |
+| HD3 at 10 MHz for a 300 mVpp differential input, trimmed (stretch) | at most -50 | -44.341 | dBc | ss_cold | -48.474 | -44.341 | missed on the schematic (stretch) |
+| DC gain from input to buffered output | at least -0.5, at most 0.5 | -0.27401 | dB | ff_hot_lowvdd | -0.27401 | 0.060373 | met on the schematic |
+| Output offset sigma at trim code 0 | at most 5 | 3.9568 | mV | tt, sigma of 30 samples | 3.9568 | 3.9568 | met on the schematic |
+| Output offset sigma at trim code 31 | at most 5 | 3.9568 | mV | tt, sigma of 30 samples | 3.9568 | 3.9568 | met on the schematic |
+| Enabled power at 1.8 V | at most 10 | 7.9932 | mW | tt | 7.9932 | 7.9932 | met on the schematic |
+| Supply current while powered down, fast corner, 85 C (stretch) | at most 2 | 1.5389 | uA | ff_hot | 1.5389 | 1.5389 | met on the schematic (stretch) |
+| Largest change of the corner frequency between adjacent trim codes, 27 C | at most 2 | 1.879 | % | ss_cold | 1.5535 | 1.879 | met on the schematic |
+| Corner frequency at trim code 0 (least capacitance) reaches 50 MHz, 27 C | at least 50 | 50.793 | MHz | ss_cold | 50.793 | 69.709 | met on the schematic |
+| Corner frequency at trim code 31 (most capacitance) reaches 50 MHz, 27 C | at most 50 | 49.147 | MHz | ff_hot | 32.535 | 49.147 | met on the schematic |
+| Two-tone production trim lands within one code of the 32-code AC sweep | at most 1 | 1 | codes | ss_cold | 0 | 1 | met on the schematic |
+| Phase margin of the common-mode feedback loop at the most heavily loaded integrating node | at least 45 | 72.933 | deg | tt | 72.933 | 92.18 | met on the schematic |
+| Bias reference current within 1% of final after enable, from the powered-down state | at most 100 | 57.974 | ns | ss_cold_rclow | 0 | 57.974 | met on the schematic |
+| Model against transistors on the trimmed corner frequency | at most 2 | 0.32288 | % | ff_hot | 0.065886 | 0.32288 | met on the schematic |
+| Phase margin of the VCM replica amplifier loop in the bias block | at least 45 | 79.196 | deg | ss_cold_rclow | 79.196 | 81.195 | met on the schematic |
+| Unit transconductance times one degeneration resistor, within 1% of its typical 0.6134 | at least 0.6073, at most 0.6196 | 0.60678 | 1 | ss_cold_rclow | 0.60678 | 0.61229 | missed on the schematic |
+| Relative sigma of the unit transconductance times one degeneration resistor over mismatch | at most 0.005 | 0.0029466 | 1 | tt, sigma/mean of 30 samples | 0.0029466 | 0.0029466 | met on the schematic |
+| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz, every corner | at most 1 | 1.0833 | dB | ff_hot | 0.11407 | 1.0833 | missed on the schematic |
+| Largest corner step between adjacent codes over the 32 codes at 27 C, from the model built from the block benches | at most 2 | 1.9026 | % | ss_cold | 1.5933 | 1.9026 | met on the schematic |
+| DC gain from input to buffered output at 1.62 and 1.98 V, 0 and 85 C | at least -0.5, at most 0.5 | -0.30973 | dB | ss_cold_rclow temp=85 vdd=1.62 | -0.30973 | 0.066388 | met on the schematic |
+| -3 dB corner within 10% of 50 MHz at 0 and 85 C and at 1.62 and 1.98 V after one trim at 27 C and 1.8 V | at most 10 | 4.9327 | % | ff_hot | 0.45453 | 4.9327 | met on the schematic |
+| Change of the -3 dB corner from 1.8 V to 1.62 and 1.98 V at a fixed code, 27 C | at most 1.5 | 1.3654 | % | ff_hot | 0.59991 | 1.3654 | met on the schematic |
+| Corner frequency at trim code 0 reaches 50 MHz with 1% to spare, 27 C | at least 50.5 | 50.793 | MHz | ss_cold | 50.793 | 69.709 | met on the schematic |
+| Corner frequency at trim code 31 reaches 50 MHz with 1% to spare, 27 C | at most 49.5 | 49.147 | MHz | ff_hot | 32.535 | 49.147 | met on the schematic |
+| Gain peaking of the first section over its DC gain at the trimmed code, Q of 1.307 within 5% | at least 2.65, at most 3.37 | 2.8937 | dB | ss_cold | 2.8937 | 2.9523 | met on the extracted layout |
 
-The two missed rows are the project's own and carry their three recorded attempts (`doc/attempts/`,
-`doc/failures.rst`); both stand in `signoff/pending`. The datasheet (`doc/datasheet.rst`) holds the main
-curves, the trim procedure, the model's agreement, code sweep and trim yield.
+The two missed rows are the project's own and stand in `signoff/pending` with the rest of what is not built
+yet: `response_corners` (1.08 dB at ff_hot, out of reach by the third release's analysis and attempts in
+`doc/attempts/`) and `gm_tracking` (0.6068 at ss_cold_rclow). The datasheet (`doc/datasheet.rst`) holds the
+main curves of the third release, the trim procedure, the model's agreement, code sweep and trim yield;
+its tables and plots were not redrawn on this tree.
 
 | Trimmed response at each corner | Corner frequency against trim code at 27 C | Wake-up with 200 mV held |
 |---|---|---|
@@ -115,9 +105,10 @@ Blocks
 | Cell | File | Contents |
 |---|---|---|
 | `espgmc_gm` | `circuits/espgmc_gm.spice` | unit transconductor, 398 uS at tt: degenerated `nfet_01v8` pair, split tails, NMOS cascodes, degenerated `pfet_01v8_lvt` loads with a CMFB-controlled part |
+| `espgmc_gmin` | `circuits/espgmc_gmin.spice` | input transconductor of the second section, the unit cell with a 5.6% shorter degeneration resistor (Gm 3.5% higher), which returns the DC loss of both sections and the buffer |
 | `espgmc_gmq1`, `espgmc_gmq2` | `circuits/espgmc_gmq1.spice`, `circuits/espgmc_gmq2.spice` | damping transconductors, the unit cell scaled to 0.765 and 1.848 |
 | `espgmc_cmfb` | `circuits/espgmc_cmfb.spice` | continuous-time common-mode feedback of one node pair, clamps the pair to VSS and CMC to VDD in power-down |
-| `espgmc_trim` | `circuits/espgmc_trim.spice` | 5-bit binary bank of `cap_mim_m3_1` units (3.9 um square, the LSB 4.2 um) switched to VSS, both sides, bottom plates brought out as ports |
+| `espgmc_trim` | `circuits/espgmc_trim.spice` | 5-bit binary bank of `cap_mim_m3_1` units (3.96 um square, the LSB 4.26 um) switched to VSS, both sides, bottom plates brought out as ports |
 | `espgmc_bias` | `circuits/espgmc_bias.spice` | beta multiplier whose core is a scaled copy of the pair device and whose resistor is built of degeneration-resistor units, edge start-up, line mirrors, VCM replica, enable inverter, RC-timed wake boost, power-down clamps |
 | `espgmc_buffer` | `circuits/espgmc_buffer.spice` | `nfet_01v8_lvt` source followers with body on source, 200 uA sinks |
 | `espgmc_biquad1`, `espgmc_biquad2` | `circuits/espgmc_biquad1.spice`, `circuits/espgmc_biquad2.spice` | one section each, with two CMFB amplifiers, two trim banks and gate-oxide node capacitors; the first is drawn, the second carries the wire and bottom-plate estimates taken from the first's extraction |
@@ -157,6 +148,7 @@ is on the pending list, which `signoff/pending` keeps with the figure and reason
 | `noise` | command, trimmed `.noise` | `noise_uv` from 1 to 100 MHz |
 | `distortion` | command, trimmed transient | `hd3_dbc` at 10 MHz, 300 mVpp differential |
 | `cmfb` | command, loop gain by Tian's injection | `phase_margin_deg` of the four common-mode loops, `vcm_phase_margin_deg` of the VCM replica loop |
+| `range` | command, one trim at 27 C and 1.8 V, then AC at 0 and 85 C and 1.62 and 1.98 V | `fc_error_pct` of each combination, `supply_shift_pct` at 1.62 and 1.98 V against 1.8 V at 27 C |
 | `section` | command, analog configuration | `peaking_db` of the first section over its DC gain at the trimmed code |
 | `dc` | deck `benches/dc.sp` | `gain_db` from a +-50 mV step at code 16 |
 | `wake` | deck `benches/wake.sp`, code 31 | `settle_error_pct`, `power_mw`, `powerdown_ua` |
@@ -167,8 +159,11 @@ is on the pending list, which `signoff/pending` keeps with the figure and reason
 
 The project's own rows are `gm_tracking` (Gm R within 1% of typical at every corner), `gm_reference_sigma`
 (sigma/mean of Gm R over 30 mismatch samples at most 0.5%), `vcm_stability` (at least 45 degrees),
-`response_corners` (the response row at every corner), `trim_step_model` (the model's largest trim step)
-and three rows at ff, 85 C and 1.62 V, where the load stack has the least headroom.
+`response_corners` (the response row at every corner), `trim_step_model` (the model's largest trim step),
+`dc_gain_range` (DC gain within 0.5 dB at 1.62 and 1.98 V and 0 and 85 C), `corner_frequency_range` (the
+corner within 10% at those four combinations after one trim at 27 C and 1.8 V), `supply_sensitivity` (at
+most 1.5% from 1.8 V to either end of the supply at a fixed code) and `trim_reach_high_margin` and
+`trim_reach_low_margin` (both ends of the trim 1% beyond 50 MHz).
 
 The command benches are in `espgmc/benches.py` and `espgmc/loops.py`. Each loads the filter once into an
 in-process ngspice session (`espgmc/session.py`) and includes from `circuits/` only the cells that sign-off
@@ -180,7 +175,10 @@ The first operating point is given back to ngspice as nodesets, so later ones st
 `model` bench (`espgmc/blocks.py`, `espgmc/model.py`, `doc/model.rst`) measures every transconductor at its
 own levels in the filter, each node's admittance per trim bit and the buffer, builds the model at 27 C and
 at the corner temperature, and compares it with the transistor filter at the transistor's trimmed code. The loop bench cuts each CMFB output (in a drawn
-section, at the transistors that drive the CMC net) and the replica gate of the bias. The noise bench
+section, at the transistors that drive the CMC net) and the replica gate of the bias. A cut Y loop whose
+cells follow their input common mode can hold one open-loop pole in the right half plane (slow devices with
+low passives); it is measured and printed with `<loop>_rhp_poles = 1`, while plain positive feedback still
+fails. The noise bench
 checks in the simulator that every kit resistor is noisy and adds thermal noise for any that is not; the
 combined models that sign-off loads give `res_high_po` its noise, so none is added today. The wake figure
 is the largest deviation from the final value over 200 ns to 2 us after each of five enables (after 1 us,
