@@ -23,50 +23,50 @@ cwxp XP VSS 20f   ; wire estimate
 cwxn XN VSS 20f   ; wire estimate
 cwyp OUTP VSS 20f   ; wire estimate
 cwyn OUTN VSS 20f   ; wire estimate
-cwcx CMCX VSS 160f   ; wire estimate, as extracted in the first section
-cwcy CMCY VSS 96f   ; wire estimate, as extracted in the first section
+cwcx CMCX VSS 157f   ; wire estimate, as extracted in the first section
+cwcy CMCY VSS 95f   ; wire estimate, as extracted in the first section
 
 * bottom-plate estimates, from the extraction of the drawn first section
 * Each depends on the state of its bit, so it sits on the bank port and not on the node.
-cbxp0 botxp0 VSS 6.1f
-ctxp0 botxp0 XP 1.9f
+cbxp0 botxp0 VSS 6.3f
+ctxp0 botxp0 XP 2.1f
 cbxp1 botxp1 VSS 7.1f
-ctxp1 botxp1 XP 3.7f
-cbxp2 botxp2 VSS 13.1f
-ctxp2 botxp2 XP 6.7f
-cbxp3 botxp3 VSS 19.4f
-ctxp3 botxp3 XP 15f
-cbxp4 botxp4 VSS 31.4f
-ctxp4 botxp4 XP 31.1f
-cbxn0 botxn0 VSS 7.9f
-ctxn0 botxn0 XN 1.9f
-cbxn1 botxn1 VSS 10f
-ctxn1 botxn1 XN 3.5f
-cbxn2 botxn2 VSS 10.6f
-ctxn2 botxn2 XN 7.5f
-cbxn3 botxn3 VSS 18.4f
-ctxn3 botxn3 XN 15.4f
-cbxn4 botxn4 VSS 31.8f
-ctxn4 botxn4 XN 31.2f
-cbyp0 botyp0 VSS 6.1f
-ctyp0 botyp0 OUTP 1.9f
+ctxp1 botxp1 XP 3.8f
+cbxp2 botxp2 VSS 13.2f
+ctxp2 botxp2 XP 6.9f
+cbxp3 botxp3 VSS 20f
+ctxp3 botxp3 XP 15.3f
+cbxp4 botxp4 VSS 31.8f
+ctxp4 botxp4 XP 31.8f
+cbxn0 botxn0 VSS 8.2f
+ctxn0 botxn0 XN 2.1f
+cbxn1 botxn1 VSS 10.2f
+ctxn1 botxn1 XN 3.6f
+cbxn2 botxn2 VSS 10.7f
+ctxn2 botxn2 XN 7.7f
+cbxn3 botxn3 VSS 18.6f
+ctxn3 botxn3 XN 15.8f
+cbxn4 botxn4 VSS 32.4f
+ctxn4 botxn4 XN 32f
+cbyp0 botyp0 VSS 6.3f
+ctyp0 botyp0 OUTP 2.1f
 cbyp1 botyp1 VSS 7.1f
-ctyp1 botyp1 OUTP 3.7f
-cbyp2 botyp2 VSS 13.1f
-ctyp2 botyp2 OUTP 6.7f
-cbyp3 botyp3 VSS 19.4f
-ctyp3 botyp3 OUTP 15f
-cbyp4 botyp4 VSS 31.4f
-ctyp4 botyp4 OUTP 31.1f
-cbyn0 botyn0 VSS 7.9f
-ctyn0 botyn0 OUTN 1.9f
-cbyn1 botyn1 VSS 10f
-ctyn1 botyn1 OUTN 3.5f
-cbyn2 botyn2 VSS 10.6f
-ctyn2 botyn2 OUTN 7.5f
-cbyn3 botyn3 VSS 18.4f
-ctyn3 botyn3 OUTN 15.4f
-cbyn4 botyn4 VSS 31.8f
-ctyn4 botyn4 OUTN 31.2f
+ctyp1 botyp1 OUTP 3.8f
+cbyp2 botyp2 VSS 13.2f
+ctyp2 botyp2 OUTP 6.9f
+cbyp3 botyp3 VSS 20f
+ctyp3 botyp3 OUTP 15.3f
+cbyp4 botyp4 VSS 31.8f
+ctyp4 botyp4 OUTP 31.8f
+cbyn0 botyn0 VSS 8.2f
+ctyn0 botyn0 OUTN 2.1f
+cbyn1 botyn1 VSS 10.2f
+ctyn1 botyn1 OUTN 3.6f
+cbyn2 botyn2 VSS 10.7f
+ctyn2 botyn2 OUTN 7.7f
+cbyn3 botyn3 VSS 18.6f
+ctyn3 botyn3 OUTN 15.8f
+cbyn4 botyn4 VSS 32.4f
+ctyn4 botyn4 OUTN 32f
 
 .ends espgmc_biquad2

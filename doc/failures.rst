@@ -383,3 +383,10 @@ Y loops read as positive feedback at ss_cold_rclow
    and a cell's current then follows its input common mode, which gives the cut Y loop one open-loop pole in
    the right half plane. The bench now measures such a loop and prints ``<loop>_rhp_poles = 1``; plain
    positive feedback still fails. ``cmfb`` reads 76.3 deg worst at ss_cold_rclow (development run).
+
+Estimates of the second section
+   The bottom-plate and CMC wiring estimates of ``espgmc_biquad2`` were taken again from the extraction of
+   the first section with the 3.96 um units and the new loads. Each moved by at most 1 fF (the bit-4
+   bottom plate to XP from 31.1 to 31.8 fF, CMCX from 160 to 157 fF), so the node capacitance of the two
+   sections still agrees. The off-state capacitance of the bank, about 72 fF per side, is over the plan's
+   50 fF budget and is listed in ``signoff/pending``.
