@@ -10,7 +10,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+# the lock's order, for listings that hold no configuration
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_rclow", "ff_hot_lowvdd"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 # rows a user of the filter reads, in datasheet wording
@@ -19,13 +20,13 @@ CHARACTERISTICS = {
     "response_corners": ("Passband deviation from the 50 MHz Butterworth", "trimmed, 1 to 100 MHz"),
     "stopband": ("Stopband attenuation", "200 MHz against 1 MHz, trimmed"),
     "corner_frequency": ("-3 dB frequency error from 50 MHz", "trimmed once at 27 C"),
-    "corner_frequency_fast_low_supply": ("-3 dB frequency error from 50 MHz", "trimmed once at 27 C"),
     "dc_gain": ("DC gain", "input to buffered output, code 16"),
-    "dc_gain_fast_low_supply": ("DC gain", "input to buffered output, code 16"),
+    "dc_gain_range": ("DC gain", "input to buffered output, code 16"),
+    "corner_frequency_range": ("-3 dB frequency error from 50 MHz", "trimmed once at 27 C and 1.8 V"),
+    "supply_sensitivity": ("-3 dB frequency change with supply", "1.62 and 1.98 V against 1.8 V, fixed code, 27 C"),
     "noise": ("Output noise", "1 to 100 MHz, trimmed"),
     "hd3": ("HD3", "10 MHz, 300 mVpp differential, trimmed"),
     "hd3_stretch": ("HD3 (stretch goal)", "10 MHz, 300 mVpp differential, trimmed"),
-    "hd3_fast_low_supply": ("HD3", "10 MHz, 300 mVpp differential, trimmed"),
     "offset": ("Output offset sigma", "code 0"),
     "offset_trimmed": ("Output offset sigma", "code 31"),
     "wake": ("Settling error 200 ns after enable", "200 mV DC input held, code 31"),
@@ -34,6 +35,8 @@ CHARACTERISTICS = {
     "trim_step": ("Largest trim step", "27 C"),
     "trim_reach_high": ("-3 dB frequency at code 0", "27 C"),
     "trim_reach_low": ("-3 dB frequency at code 31", "27 C"),
+    "trim_reach_high_margin": ("-3 dB frequency at code 0", "27 C, 1% beyond 50 MHz"),
+    "trim_reach_low_margin": ("-3 dB frequency at code 31", "27 C, 1% beyond 50 MHz"),
     "trim_procedure": ("Two-tone trim against the 32-code sweep", "ss_cold and ff_hot"),
 }
 
@@ -46,6 +49,7 @@ INTERNAL = {
     "gm_reference_sigma": ("Relative sigma of Gm R", ""),
     "model_agreement": ("Model against transistors, trimmed -3 dB frequency", ""),
     "section_peaking": ("Peaking of the first section", "trimmed code"),
+    "trim_step_model": ("Largest trim step of the model", "27 C"),
 }
 
 
@@ -141,6 +145,21 @@ def read_rows(config):
     if not rows:
         raise SheetError(f"{config}: no [[spec]] rows")
     return rows
+
+
+def read_corners(config):
+    """Corner names of a configuration and the files it includes, in order."""
+    config = Path(config)
+    names = []
+    for path in [*_included(config), config]:
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as failure:
+            raise SheetError(f"{path}: {failure}") from None
+        names += [corner["name"] for corner in data.get("corner", []) if "name" in corner]
+    if not names:
+        raise SheetError(f"{config}: no [[corner]] entries")
+    return names
 
 
 def _included(config):
@@ -247,7 +266,7 @@ def _number(value):
     return f"{value:.4g}".replace("-", "−")
 
 
-def lines_of(row, values, label, source, run, status):
+def lines_of(row, values, label, source, run, status, every_corner):
     """One table line per set of conditions, with min, typ (tt) and max over the corners."""
     groups = {}
     for entry in values:
@@ -261,9 +280,10 @@ def lines_of(row, values, label, source, run, status):
             raise SheetError(f"row {row['name']}: unit {', '.join(sorted(units))} against {row['unit']}")
         numbers = [entry["value"] for _, entry in entries]
         typical = [entry["value"] for corner, entry in entries if corner == "tt"]
-        corners = sorted({corner for corner, _ in entries}, key=_corner_order)
+        order = {name: index for index, name in enumerate(every_corner)}
+        corners = sorted({corner for corner, _ in entries}, key=lambda name: order.get(name, len(order)))
         where = [part for part in (base, conditions) if part]
-        if corners != CORNERS:
+        if corners != every_corner:
             where.append(", ".join(corners) + " only")
         lines.append({
             "parameter": parameter,
@@ -300,6 +320,7 @@ def short_status(text):
 def characteristics(config, runs):
     """Table lines of every [[spec]] row, each from the last run that holds it."""
     rows = read_rows(config)
+    every_corner = read_corners(config)
     held = {}
     for number, run in enumerate(runs, start=1):
         run = Path(run)
@@ -330,7 +351,8 @@ def characteristics(config, runs):
             continue
         number, run, found, status = held[name]
         bench = row["figure"].split(".")[0]
-        table.extend(lines_of(row, found, label, netlist_source(run, bench), str(number), short_status(status)))
+        table.extend(lines_of(row, found, label, netlist_source(run, bench), str(number), short_status(status),
+                              every_corner))
     return users, internal, missing
 
 
@@ -358,7 +380,8 @@ def render(config, runs, command):
         f".. generated by ``{command}``, do not edit",
         "",
         f"This table is generated by ``{command}`` from ``spec/values.csv`` of the runs listed below it.",
-        "Min and Max are taken over the corners tt, ss_cold and ff_hot, and Typ is the tt value. Where a",
+        f"Min and Max are taken over the corners {', '.join(read_corners(config))}, and Typ is the tt value.",
+        "Where a",
         "bench gives several values at one corner (the four common-mode loops, the two start-up cases),",
         "Typ is the one nearest its limit.",
         "",

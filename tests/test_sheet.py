@@ -184,3 +184,14 @@ def test_hd3_csv_round_trip(tmp_path):
         ("tt", 100.0), ("tt", 300.0), ("ss_cold", 500.0)]
     assert points[2]["hd3_dbc"] == -38.2
     assert points[0]["source"] == "schematic, first section extracted"
+
+
+def test_corners_come_from_the_configuration():
+    assert sheet.read_corners(CASES / "config.toml") == ["tt", "ss_cold", "ff_hot"]
+
+
+def test_configuration_without_corners_raises(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "noise"\nfigure = "noise.noise_uv"\nmax = 400\n')
+    with pytest.raises(sheet.SheetError):
+        sheet.read_corners(config)

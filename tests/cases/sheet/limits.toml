@@ -1,5 +1,27 @@
 kind = "models"
 
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.62
+temp = 0
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 1.98
+temp = 85
+res = "low"
+cap = "low"
+
 [[spec]]
 name = "deviation"
 figure = "response.deviation_db"
