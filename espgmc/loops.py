@@ -261,8 +261,16 @@ class LoopBench:
 
 
 def run_cmfb(bench):
+    """Figures of every loop at codes 0 and 31.
+
+    Each loop keeps its least margin, its common-mode offset of largest size and its
+    largest count of open-loop right-half-plane poles over the codes, each printed once
+    a loop under one name, so that one row judges all four.
+    """
     figures = {}
     worst = {}
+    offsets_by_loop = {name: [] for name in LOOPS}
+    poles_by_loop = {name: [] for name in LOOPS}
     for code in CODES:
         bench.set_code(code)
         vcm, offsets = bench.check_common_mode()
@@ -270,18 +278,19 @@ def run_cmfb(bench):
             temp, freq, loop = bench.loop_gain(name)
             result = stability(freq, loop)
             result["code"] = code
-            result["cm_offset_mv"] = 1e3 * offsets[name]
+            offsets_by_loop[name].append(1e3 * offsets[name])
+            poles_by_loop[name].append(result["rhp_poles"])
             if name not in worst or result["margin_deg"] < worst[name]["margin_deg"]:
                 worst[name] = result
     figures["measure_temp_c"] = temp
     figures["vcm_v"] = vcm
     for name, result in worst.items():
-        figures[f"{name}_cm_offset_mv"] = result["cm_offset_mv"]
+        figures[f"{name}_cm_offset_mv"] = max(offsets_by_loop[name], key=abs)
         figures[f"{name}_dc_loop_gain_db"] = result["dc_gain_db"]
         figures[f"{name}_crossover_mhz"] = result["crossover_hz"] / 1e6
         figures[f"{name}_worst_code"] = result["code"]
         figures[f"{name}_phase_margin_deg"] = result["margin_deg"]
-        figures[f"{name}_rhp_poles"] = result["rhp_poles"]
+        figures[f"{name}_rhp_poles"] = max(poles_by_loop[name])
 
     # the replica loop sees no node capacitance, so one code will do
     temp, freq, loop = bench.loop_gain("vcm")
@@ -289,7 +298,12 @@ def run_cmfb(bench):
     figures["vcm_dc_loop_gain_db"] = result["dc_gain_db"]
     figures["vcm_crossover_mhz"] = result["crossover_hz"] / 1e6
     figures["vcm_phase_margin_deg"] = result["margin_deg"]
-    return figures, [worst[name]["margin_deg"] for name in LOOPS]
+    repeated = []
+    for name in LOOPS:
+        repeated.append(("phase_margin_deg", worst[name]["margin_deg"]))
+        repeated.append(("cm_offset_mv", figures[f"{name}_cm_offset_mv"]))
+        repeated.append(("rhp_poles", figures[f"{name}_rhp_poles"]))
+    return figures, repeated
 
 
 def main(argv=None):
@@ -297,13 +311,12 @@ def main(argv=None):
     if argv != ["cmfb"]:
         raise SystemExit("usage: python3 -m espgmc.loops cmfb")
     try:
-        figures, margins = run_cmfb(LoopBench())
+        figures, repeated = run_cmfb(LoopBench())
     except (SpiceError, ValueError) as failure:
         print(f"cmfb failed: {failure}", file=sys.stderr)
         return 1
     benches.report(figures)
-    for margin in margins:
-        print(f"phase_margin_deg = {margin:.6g}")
+    benches.report(repeated)
     return 0
 
 

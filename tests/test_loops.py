@@ -204,3 +204,41 @@ def test_flat_cut_moves_drivers_and_keeps_gates():
 def test_flat_cut_without_a_driver_fails():
     with pytest.raises(ValueError, match="drives"):
         netlist.replace_channel_terminals(FLAT, "section", "outn", "cut")
+
+
+class FakeLoopBench:
+    """Stands in for the simulator: each loop's gain and common-mode offset per code."""
+
+    def __init__(self, offsets, flipped):
+        self.offsets = offsets
+        self.flipped = flipped
+        self.code = None
+
+    def set_code(self, code):
+        self.code = code
+
+    def check_common_mode(self):
+        return 0.95, {name: 1e-3 * self.offsets[name][self.code] for name in loops.LOOPS}
+
+    def loop_gain(self, name):
+        loop = two_pole(FREQ, 1000, 1e4, 1e9)
+        if (name, self.code) in self.flipped:
+            # a first pole in the right half plane, as the stability test builds it
+            s = 2j * np.pi * FREQ
+            loop = -1000 / ((1 - s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * 1e9)))
+        return 27.0, FREQ, loop
+
+
+@pytest.mark.parametrize("order", [(4.0, -12.5), (-12.5, 4.0)])
+def test_cmfb_prints_each_loop_once_with_its_largest_offset(order):
+    offsets = {name: dict(zip(loops.CODES, order)) for name in loops.LOOPS}
+    offsets["y2"] = dict(zip(loops.CODES, (1.0, -2.0)))
+    figures, repeated = loops.run_cmfb(FakeLoopBench(offsets, flipped={("x2", loops.CODES[1])}))
+    printed = {}
+    for name, value in repeated:
+        printed.setdefault(name, []).append(value)
+    assert sorted(printed) == ["cm_offset_mv", "phase_margin_deg", "rhp_poles"]
+    assert all(len(values) == len(loops.LOOPS) for values in printed.values())
+    assert printed["cm_offset_mv"] == pytest.approx([-12.5, -12.5, -12.5, -2.0])
+    assert printed["rhp_poles"] == [0, 0, 1, 0]
+    assert figures["x2_rhp_poles"] == 1
