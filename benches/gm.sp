@@ -13,9 +13,14 @@ xlbp1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=525 l=2 ad=152.25 as=152.25 
 xlbp2 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=525 l=2 ad=152.25 as=152.25 pd=1050.58 ps=1050.58
 xlbb 0 vbb 0 0 sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
-* +-5 mV differential steps at 1.0 V, 200 ohm per side
-vip sp 0 pwl(0 1.005 1.5u 1.005 1.5001u 0.995)
-vin sn 0 pwl(0 0.995 1.5u 0.995 1.5001u 1.005)
+* +-5 mV differential steps through 200 ohm per side
+* The cells that set omega0 take their inputs from a node at VCM; the input cell of the
+* first section (input_cell = 1) sits at the transimpedance stage's 1.0 V.
+vstep step 0 pwl(0 5m 1.5u 5m 1.5001u -5m)
+vfix fix 0 {input_cell}
+ecm cm fix vcm 0 {1 - input_cell}
+ebp sp cm step 0 1
+ebn sn cm step 0 -1
 rsp sp inp 200
 rsn sn inn 200
 
@@ -57,6 +62,7 @@ meas tran ilow avg idiff from=2.7u to=3u
 meas tran vhigh avg vdiff from=1.2u to=1.5u
 meas tran vlow avg vdiff from=2.7u to=3u
 meas tran vr avg v(r1) from=2.7u to=3u
+meas tran vin_cm avg v(inp) from=2.7u to=3u
 
 * gm is the current into one output per volt of differential input
 let gm_us = 1e6 * abs(ihigh - ilow) / (2 * (vhigh - vlow))
@@ -64,10 +70,12 @@ let r_ohm = vr / 50u
 let gm_r = 1e-6 * gm_us * r_ohm
 let vcm_v = v(vcm)[length(time) - 1]
 let vrs_mv = 1e3 * v(xbias.rs)[length(time) - 1]
+let input_cm_v = vin_cm + 0.005
 echo "gm_us = $&gm_us"
 echo "r_ohm = $&r_ohm"
 echo "gm_r = $&gm_r"
 echo "vcm_v = $&vcm_v"
+echo "input_cm_v = $&input_cm_v"
 echo "vrs_mv = $&vrs_mv"
 .endc
 .end

@@ -35,9 +35,14 @@ _FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # mismatch figures from sample runs
 
-def sample_figures(folder, bench, names):
-    """{name: values} printed by every mismatch sample of a bench in a run folder."""
-    logs = sorted(Path(folder).glob(f"spec/{bench}/*sample_*/run.log"))
+def sample_figures(folder, bench, names, case=""):
+    """{name: values} printed by every mismatch sample of a bench in a run folder.
+
+    A bench run at several values of a parameter keeps one folder of samples for each;
+    case picks one of them by the folder's name (for example input_cell_0).
+    """
+    pattern = f"*{case}_sample_*" if case else "*sample_*"
+    logs = sorted(Path(folder).glob(f"spec/{bench}/{pattern}/run.log"))
     if len(logs) < 2:
         raise ValueError(f"fewer than two {bench} samples below {folder}")
     values = {name: [] for name in names}
@@ -218,7 +223,8 @@ def main(argv=None):
     command = "make trim-yield"
     try:
         models = modelruns.find(args.runs)
-        gm = sample_figures(args.gm, "gm", ["gm_us", "gm_r"])
+        # the cells that set omega0, whose inputs sit at VCM
+        gm = sample_figures(args.gm, "gm", ["gm_us", "gm_r"], case="input_cell_0")
         sigmas = {"reference": relative_sigma(gm["gm_r"]), "local": relative_sigma(gm["gm_us"])}
         names = list(OFFSET_TYPES)
         cells = sample_figures(args.offset, "celloffset", [f"{name}_offset_mv" for name in names])

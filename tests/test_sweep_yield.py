@@ -132,3 +132,14 @@ def test_offset_of_a_die_follows_each_cells_sigma():
     generator = np.random.default_rng(5)
     dies = [yieldmc.offset_mv(base, sigmas, generator) for _ in range(4000)]
     assert np.std(dies) == pytest.approx(model.output_offset_sigma(base, sigmas), rel=0.05)
+
+
+def test_sample_figures_pick_one_case(tmp_path):
+    for case, value in (("input_cell_0", 0.613), ("input_cell_1", 0.611)):
+        for index in (1, 2):
+            sample = tmp_path / "spec" / "gm" / f"tt_{case}_sample_{index}"
+            sample.mkdir(parents=True)
+            (sample / "run.log").write_text(f"gm_us = 398.0\ngm_r = {value + 0.001 * index}\n")
+    figures = yieldmc.sample_figures(tmp_path, "gm", ["gm_r"], case="input_cell_1")
+    assert figures["gm_r"] == pytest.approx([0.612, 0.613])
+    assert len(yieldmc.sample_figures(tmp_path, "gm", ["gm_r"])["gm_r"]) == 4
