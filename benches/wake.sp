@@ -12,8 +12,9 @@ ven en 0 pwl(0 0 50n 0 50.1n {vdd}
 + 9.075u {vdd} 9.0751u 0 9.125u 0 9.1251u {vdd})
 
 * 200 mV differential held through every enable, 200 ohm source
-vip sp 0 1.1
-vin sn 0 0.9
+.param vicm=1.0
+vip sp 0 {vicm + 0.1}
+vin sn 0 {vicm - 0.1}
 rsp sp inp 200
 rsn sn inn 200
 

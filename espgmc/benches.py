@@ -26,6 +26,8 @@ TONE_HZ = 10e6
 TONE_AMPLITUDE = 0.075
 # a tester trims at one supply; the part then runs over the whole range
 TRIM_VDD = 1.8
+# and at the transimpedance stage's nominal output common mode
+TRIM_VICM = 1.0
 RANGE_TEMPS = (0.0, 85.0)
 RANGE_SUPPLIES = (1.62, 1.98)
 
@@ -57,9 +59,9 @@ def harness(header, netlist, vdd):
         f"vdd vdd 0 {vdd}",
         "vss vss 0 0",
         f"ven en 0 {vdd}",
-        # 200 ohm source at 1.0 V common mode
-        f"vip sp 0 dc 1.0 ac 0.5 sin(1.0 {TONE_AMPLITUDE} {TONE_HZ:g})",
-        f"vin sn 0 dc 1.0 ac -0.5 sin(1.0 {-TONE_AMPLITUDE} {TONE_HZ:g})",
+        # 200 ohm source at the trim's common mode
+        f"vip sp 0 dc {TRIM_VICM:g} ac 0.5 sin({TRIM_VICM:g} {TONE_AMPLITUDE} {TONE_HZ:g})",
+        f"vin sn 0 dc {TRIM_VICM:g} ac -0.5 sin({TRIM_VICM:g} {-TONE_AMPLITUDE} {TONE_HZ:g})",
         "rsp sp inp 200",
         "rsn sn inn 200",
         # trim pins
@@ -87,11 +89,27 @@ class Filter:
             raise SystemExit(f"sign-off variable {missing} is not set")
         if supply is not None:
             self.vdd = supply
+        self.vicm = float(os.environ.get("SIGNOFF_VICM", TRIM_VICM))
         text = harness(header, netlist, self.vdd)
         self.spice = spice or Session()
         self.spice.load(deck(text) if deck else text)
         self.seeded = False
         self.code = 0
+        self.input_cm = TRIM_VICM
+        self.tone_amplitude = TONE_AMPLITUDE
+
+    def set_input_cm(self, vicm, amplitude=None):
+        """Common mode of the input source, for AC, operating point and the tone alike."""
+        if amplitude is not None:
+            self.tone_amplitude = amplitude
+        for source, sign in (("vip", 1), ("vin", -1)):
+            self.spice.command(f"alter {source} dc={vicm:g}")
+            self.spice.command(f"alter @{source}[sin] = [ {vicm:g} {sign * self.tone_amplitude:g} {TONE_HZ:g} ]")
+        self.input_cm = vicm
+
+    def measured_input_cm(self):
+        """Input common mode of the last operating point, at the filter's pins."""
+        return float((self.spice.vector("v(inp)").real[-1] + self.spice.vector("v(inn)").real[-1]) / 2)
 
     def set_code(self, code):
         for bit in range(5):
@@ -130,6 +148,8 @@ class Filter:
 
 
 def at_trim_temperature(filt):
+    if filt.input_cm != TRIM_VICM:
+        filt.set_input_cm(TRIM_VICM)
     filt.spice.temperature(TRIM_TEMP)
     filt.check_bias()
     if not filt.seeded:
@@ -177,8 +197,11 @@ def trim_search(filt):
     save("search.txt", [list(visited), list(visited.values())], "code fc_hz")
     filt.set_code(code)
     filt.spice.temperature(filt.temp)
+    if filt.vicm != TRIM_VICM:
+        filt.set_input_cm(filt.vicm)
     # a self-biased reference can also settle at zero current at the measurement temperature
     filt.check_bias()
+    filt.input_cm_at_measurement = filt.measured_input_cm()
     return code, visited
 
 
@@ -204,6 +227,7 @@ def run_response(filt):
         "trim_code": code,
         "trim_temp_c": TRIM_TEMP,
         "measure_temp_c": temp,
+        "input_cm_v": filt.input_cm_at_measurement,
         "fc_mhz": fc / 1e6,
         "fc_error_pct": abs(fc / TARGET_HZ - 1) * 100,
         "deviation_db": measure.butterworth_deviation_db(freq, gain),
@@ -262,9 +286,7 @@ def run_distortion(filt):
 
     # tone amplitude sweep (make hd3-sweep), specification's 300 mVpp otherwise
     tone_mvpp = float(os.environ.get("SIGNOFF_TONE_MVPP", 4000 * TONE_AMPLITUDE))
-    amplitude = tone_mvpp / 4000
-    filt.spice.command(f"alter @vip[sin] = [ 1.0 {amplitude:g} {TONE_HZ:g} ]")
-    filt.spice.command(f"alter @vin[sin] = [ 1.0 {-amplitude:g} {TONE_HZ:g} ]")
+    filt.set_input_cm(filt.vicm, amplitude=tone_mvpp / 4000)
 
     periods = 20
     start = 300e-9
@@ -277,6 +299,7 @@ def run_distortion(filt):
     return {
         "trim_code": code,
         "measure_temp_c": temp,
+        "input_cm_v": filt.input_cm_at_measurement,
         "tone_mvpp": 1e3 * measure.tone_vpp(time, source, TONE_HZ, periods=periods, t_start=start),
         "hd3_dbc": measure.hd3_dbc(time, out, TONE_HZ, periods=periods, t_start=start),
     }
