@@ -1,4 +1,4 @@
-.subckt espgmc_biquad2 INP INN OUTP OUTN B0 B1 B2 B3 B4 VBN VBC VBP VCM PD VDD VSS
+.subckt espgmc_biquad2 INP INN OUTP OUTN B0 B1 B2 B3 B4 VBN VBC VBP VCM CML PD VDD VSS
 
 * two-integrator loop, X = (XP XN), Y = (OUTP OUTN)
 xgin INP INN XP XN CMCX VBN VBC VBP VDD VSS espgmc_gmin   ; input, scaled for the dc loss of the filter
@@ -7,8 +7,8 @@ xgfb OUTP OUTN XN XP CMCX VBN VBC VBP VDD VSS espgmc_gm   ; y to x, crossed for 
 xgq XP XN XN XP CMCX VBN VBC VBP VDD VSS espgmc_gmq2   ; damping, 1/Q2 = 1.848
 
 * common mode
-xcmx XP XN VCM CMCX VBN PD VDD VSS espgmc_cmfb
-xcmy OUTP OUTN VCM CMCY VBN PD VDD VSS espgmc_cmfb
+xcmx XP XN VCM CMCX VBN CML PD VDD VSS espgmc_cmfb
+xcmy OUTP OUTN VCM CMCY VBN CML PD VDD VSS espgmc_cmfb
 
 * trim banks
 xtrimx XP XN B0 B1 B2 B3 B4 botxp0 botxp1 botxp2 botxp3 botxp4 botxn0 botxn1 botxn2 botxn3 botxn4 VSS espgmc_trim

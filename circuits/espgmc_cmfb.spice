@@ -1,4 +1,4 @@
-.subckt espgmc_cmfb P N VCM CMC VBN PD VDD VSS
+.subckt espgmc_cmfb P N VCM CMC VBN CML PD VDD VSS
 
 * sense legs
 xsenp VDD P ep VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; wide, the node pair sets the tail voltage
@@ -21,11 +21,16 @@ xtailb tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.5
 * level shift
 * The gate pole sets the phase margin of the X loops. Twice the tail current into half the
 * resistance keeps the level and the loop gain and doubles the pole frequency.
-xrgate VDD gate VSS sky130_fd_pr__res_high_po w=0.35 l=26   ; node common mode near vcm at tt and at the fast 1.62 V crossing
+xrgate VDD gate VSS sky130_fd_pr__res_high_po w=0.35 l=26
+* The level sink is a copy of the cml diode in espgmc_cmref, whose loop puts the replica node
+* on vcm, so every amplifier's zero-error level follows what the cmc loads need.
+xlevel gate CML VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cmc driver
 * The follower keeps the cmc line pole near 60 MHz on the heaviest node (about 15 load gates).
-xfollow VDD gate CMC VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; lvt lifts cmc to the lower vsg of the 0.25 V loads
+* It is short and wide because its lower vgs at ff leaves the level sink room with xrgate
+* at its full length, which keeps the amplifier's gain.
+xfollow VDD gate CMC VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58
 xsink CMC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58   ; two tail fingers, pull cmc down from its clamp
 
 * power-down clamps

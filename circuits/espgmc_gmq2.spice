@@ -14,15 +14,17 @@ xcasp OUTP VBC drp VSS sky130_fd_pr__nfet_01v8 w=225 l=0.5 ad=65.25 as=65.25 pd=
 xcasn OUTN VBC drn VSS sky130_fd_pr__nfet_01v8 w=225 l=0.5 ad=65.25 as=65.25 pd=450.58 ps=450.58
 
 * fixed loads
-xrfixp VDD fixp VSS sky130_fd_pr__res_high_po w=11 l=21   ; 11 finger resistors of 7.5 kohm, 0.15 V drop
-xrfixn VDD fixn VSS sky130_fd_pr__res_high_po w=11 l=21
-xfixp OUTP VBP fixp VDD sky130_fd_pr__pfet_01v8_lvt w=275 l=2 ad=79.75 as=79.75 pd=550.6 ps=550.6   ; 11 load fingers, lvt for headroom
-xfixn OUTN VBP fixn VDD sky130_fd_pr__pfet_01v8_lvt w=275 l=2 ad=79.75 as=79.75 pd=550.6 ps=550.6
+* Fixed and controlled loads split the tail three to one as in the unit cell, so the cell
+* needs the same cmc level as the replica in espgmc_cmref at every corner.
+xrfixp VDD fixp VSS sky130_fd_pr__res_high_po w=11.25 l=21   ; 11.25 finger resistors, 0.15 V drop
+xrfixn VDD fixn VSS sky130_fd_pr__res_high_po w=11.25 l=21
+xfixp OUTP VBP fixp VDD sky130_fd_pr__pfet_01v8_lvt w=281.25 l=2 ad=81.5625 as=81.5625 pd=563.08 ps=563.08   ; 11.25 load fingers, lvt for headroom
+xfixn OUTN VBP fixn VDD sky130_fd_pr__pfet_01v8_lvt w=281.25 l=2 ad=81.5625 as=81.5625 pd=563.08 ps=563.08
 
 * common-mode controlled loads
-xrcmp VDD cmp VSS sky130_fd_pr__res_high_po w=4 l=28   ; 4 finger resistors
-xrcmn VDD cmn VSS sky130_fd_pr__res_high_po w=4 l=28
-xcmp OUTP CMC cmp VDD sky130_fd_pr__pfet_01v8_lvt w=52 l=1.5 ad=15.08 as=15.08 pd=104.6 ps=104.6   ; 4 load fingers, about a quarter of the current
-xcmn OUTN CMC cmn VDD sky130_fd_pr__pfet_01v8_lvt w=52 l=1.5 ad=15.08 as=15.08 pd=104.6 ps=104.6
+xrcmp VDD cmp VSS sky130_fd_pr__res_high_po w=3.75 l=28   ; 3.75 finger resistors
+xrcmn VDD cmn VSS sky130_fd_pr__res_high_po w=3.75 l=28
+xcmp OUTP CMC cmp VDD sky130_fd_pr__pfet_01v8_lvt w=48.75 l=1.5 ad=14.1375 as=14.1375 pd=98.08 ps=98.08   ; 3.75 load fingers, a quarter of the current
+xcmn OUTN CMC cmn VDD sky130_fd_pr__pfet_01v8_lvt w=48.75 l=1.5 ad=14.1375 as=14.1375 pd=98.08 ps=98.08
 
 .ends espgmc_gmq2

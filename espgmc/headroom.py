@@ -41,6 +41,15 @@ ROLES = {
         "xtaila": "tail", "xtailb": "tail",
         "xfollow": "follower",
         "xsink": "sink",
+        "xlevel": "level",
+    }),
+    "espgmc_cmref": ("cmref", {
+        "xtail": "tail", "xpair": "pair", "xcas": "cascode", "xfix": "load", "xcm": "cmc_load",
+        "xasenp": "copy_sense", "xasenn": "copy_sense", "xarefp": "copy_reference", "xarefn": "copy_reference",
+        "xataila": "copy_tail", "xatailb": "copy_tail", "xafollow": "copy_follower", "xasink": "copy_sink",
+        "xalevel": "copy_level",
+        "xmt": "master_tail", "xma": "master_pair", "xmb": "master_pair",
+        "xmd": "master_mirror", "xmm": "master_mirror", "xdl": "master_diode", "xmo": "master_sink",
     }),
     "espgmc_buffer": ("buffer", {
         "xfp": "follower", "xfn": "follower",
@@ -48,7 +57,7 @@ ROLES = {
     }),
 }
 # power-down clamps and the enable inverter carry no current while enabled
-IDLE = {"espgmc_cmfb": {"xinvp", "xinvn", "xclampc", "xclampp", "xclampn"}}
+IDLE = {"espgmc_cmfb": {"xinvp", "xinvn", "xclampc", "xclampp", "xclampn"}, "espgmc_cmref": {"xainvp", "xainvn", "xaclampc", "xcc", "xqc", "xqr"}}
 # cells whose OUTP and OUTN are signal nodes
 SIGNAL_CELLS = ("espgmc_gm", "espgmc_gmin", "espgmc_gmq1", "espgmc_gmq2", "espgmc_buffer")
 

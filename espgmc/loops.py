@@ -1,4 +1,4 @@
-"""Loop gain of the common-mode loops and of the VCM replica loop, by Tian's injection."""
+"""Loop gain of the common-mode loops, the VCM replica loop and the master replica loop, by Tian's injection."""
 
 import os
 import sys
@@ -21,6 +21,9 @@ CMC_PORT = 3
 TOP_CELL = "espgmc"
 BIAS_CELL = "espgmc_bias"
 REPLICA_DEVICE = "xpr"
+CMREF_CELL = "espgmc_cmref"
+MASTER_DEVICE = "xcm"
+COPY_FOLLOWER = "xafollow"
 CODES = (0, 31)
 SWEEP = "ac dec 40 1e3 3e9"
 CM_TOLERANCE_V = 0.25
@@ -150,31 +153,41 @@ def cut_circuit(texts):
         }
 
     # vcm replica in the bias
-    bias_instances = [inst for inst in top.instances if inst.cell.lower() == BIAS_CELL]
-    if len(bias_instances) != 1:
-        raise ValueError(f"{len(bias_instances)} instances of {BIAS_CELL} in {TOP_CELL}, one needed")
-    bias_path = f"xdut.{bias_instances[0].name}".lower()
-    bias_nodes = [netlist.hierarchical("xdut", top, net, binding) for net in bias_instances[0].nodes]
-    source = _holder(texts, BIAS_CELL)
-    bias = netlist.parse(texts[source])[BIAS_CELL]
-
-    def replica(instance):
-        return instance.name.lower() == REPLICA_DEVICE
-
-    texts[source], gate = netlist.replace_node(texts[source], BIAS_CELL, replica, 1, "cut_vcm")
+    loop, gate, _ = _cut_gate(texts, top, binding, BIAS_CELL, REPLICA_DEVICE, "cut_vcm")
     if gate.lower() != "vcm":
         raise ValueError(f"{REPLICA_DEVICE} has its gate on {gate}, not on VCM")
-    loops["vcm"] = {
-        "driver": netlist.hierarchical(bias_path, bias, gate, bias_nodes),
-        "load": f"{bias_path}.cut_vcm",
-        "pair": None,
-    }
+    loops["vcm"] = loop
+
+    # master replica, cut at the gate of its cmc load
+    loop, gate, cmref = _cut_gate(texts, top, binding, CMREF_CELL, MASTER_DEVICE, "cut_cm_master")
+    followers = [instance for instance in cmref.instances if instance.name.lower() == COPY_FOLLOWER]
+    if len(followers) != 1 or followers[0].nodes[2].lower() != gate.lower():
+        raise ValueError(f"{MASTER_DEVICE} has its gate on {gate}, not on the source of {COPY_FOLLOWER}")
+    loops["cm_master"] = loop
 
     injection = []
     for name, loop in loops.items():
         injection.append(f"vinj_{name} {loop['driver']} {loop['load']} dc 0 ac 0")
         injection.append(f"iinj_{name} 0 {loop['load']} dc 0 ac 0")
     return texts, injection, loops
+
+
+def _cut_gate(texts, top, binding, cell, device, cut):
+    """Cuts the gate of one device of the single instance of `cell` in the top cell.
+
+    Returns the loop (driver and load nets, no pair), the old gate net and the parsed cell.
+    """
+    instances = [inst for inst in top.instances if inst.cell.lower() == cell]
+    if len(instances) != 1:
+        raise ValueError(f"{len(instances)} instances of {cell} in {TOP_CELL}, one needed")
+    path = f"xdut.{instances[0].name}".lower()
+    nodes = [netlist.hierarchical("xdut", top, net, binding) for net in instances[0].nodes]
+    source = _holder(texts, cell)
+    parsed = netlist.parse(texts[source])[cell]
+    texts[source], gate = netlist.replace_node(
+        texts[source], cell, lambda instance: instance.name.lower() == device, 1, cut)
+    loop = {"driver": netlist.hierarchical(path, parsed, gate, nodes), "load": f"{path}.{cut}", "pair": None}
+    return loop, gate, parsed
 
 
 def harness(header, netlist_path, vdd):
@@ -298,6 +311,14 @@ def run_cmfb(bench):
     figures["vcm_dc_loop_gain_db"] = result["dc_gain_db"]
     figures["vcm_crossover_mhz"] = result["crossover_hz"] / 1e6
     figures["vcm_phase_margin_deg"] = result["margin_deg"]
+
+    # the master loop closes around its own replica, so one code will do as well
+    temp, freq, loop = bench.loop_gain("cm_master")
+    result = stability(freq, loop)
+    figures["cm_master_dc_loop_gain_db"] = result["dc_gain_db"]
+    figures["cm_master_crossover_mhz"] = result["crossover_hz"] / 1e6
+    figures["cm_master_phase_margin_deg"] = result["margin_deg"]
+    figures["cm_master_rhp_poles"] = result["rhp_poles"]
     repeated = []
     for name in LOOPS:
         repeated.append(("phase_margin_deg", worst[name]["margin_deg"]))

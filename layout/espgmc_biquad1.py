@@ -537,7 +537,8 @@ TRANSCONDUCTOR_ROWS = [
 ]
 
 CMFB_ROWS = [
-    {"kind": "n", "parts": [("xtaila", 0, 1), ("xtailb", 0, 1), ("xsink", 0, 1), ("xclampp", 0, 1), ("xclampn", 0, 1), ("xinvn", 0, 1)]},
+    {"kind": "n", "parts": [("xtaila", 0, 1), ("xtailb", 0, 1), ("xsink", 0, 1), ("xlevel", 0, 1), ("xclampp", 0, 1), ("xclampn", 0, 1),
+                            ("xinvn", 0, 1)]},
     {"kind": "n", "parts": [("xsenp", 0, 1), ("xrefp", 0, 1), ("xrefn", 0, 1), ("xsenn", 0, 1), ("xfollow", 0, 1)]},
     {"kind": "p", "parts": [("xinvp", 0, 1), ("xclampc", 0, 1)]},
     {"kind": "r", "parts": [("xrsenp", 0, 1), ("xrrefp", 0, 1), ("xrrefn", 0, 1), ("xrsenn", 0, 1), ("xrgate", 0, 1)]},

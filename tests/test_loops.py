@@ -140,6 +140,7 @@ def test_ports_map_to_the_parent():
 
 TOP = """.subckt espgmc INP INN OUTP OUTN VDD VSS
 xbias EN VBN VCM VDD VSS espgmc_bias
+xcmref VCM VBN CML VDD VSS espgmc_cmref
 xsection1 INP INN Y1P Y1N VCM VSS espgmc_biquad1
 xsection2 Y1P Y1N Y2P Y2N VCM VSS espgmc_biquad2
 .ends espgmc
@@ -150,12 +151,19 @@ xpr xr VCM tail VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 $ pf
 """
 
 
-def texts(bias=BIAS):
+CMREF = """.subckt espgmc_cmref VCM VBN CML VDD VSS
+xcm rep CMR cm VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=1.5
+xafollow VDD agate CMR VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15
+.ends espgmc_cmref
+"""
+
+
+def texts(bias=BIAS, cmref=CMREF, top=TOP):
     return {
-        "netlist": bias,
+        "netlist": bias + cmref,
         "biquad1": BIQUAD,
         "biquad2": BIQUAD.replace("biquad1", "biquad2"),
-        "top": TOP,
+        "top": top,
     }
 
 
@@ -170,7 +178,27 @@ def test_every_loop_is_cut_and_injected():
     assert found["vcm"]["load"] == "xdut.xbias.cut_vcm"
     assert "vinj_x2 xdut.xsection2.cut_x2 xdut.xsection2.cmcx dc 0 ac 0" in injection
     assert "iinj_x2 0 xdut.xsection2.cmcx dc 0 ac 0" in injection
-    assert len(injection) == 10
+    assert len(injection) == 12
+
+
+def test_master_loop_is_cut_at_the_replica_cmc_load():
+    cut, injection, found = loops.cut_circuit(texts())
+    assert "xcm rep cut_cm_master cm VDD" in cut["netlist"]
+    assert "xafollow VDD agate CMR VSS" in cut["netlist"]
+    assert found["cm_master"] == {"driver": "xdut.xcmref.cmr", "load": "xdut.xcmref.cut_cm_master", "pair": None}
+    assert "vinj_cm_master xdut.xcmref.cmr xdut.xcmref.cut_cm_master dc 0 ac 0" in injection
+
+
+def test_master_load_off_the_copy_amplifier_fails():
+    with pytest.raises(ValueError, match="not on the source of xafollow"):
+        loops.cut_circuit(texts(cmref=CMREF.replace("xcm rep CMR", "xcm rep VBN")))
+    with pytest.raises(ValueError, match="not on the source of xafollow"):
+        loops.cut_circuit(texts(cmref=CMREF.replace("xafollow ", "xbfollow ")))
+
+
+def test_missing_master_replica_fails():
+    with pytest.raises(ValueError, match="0 instances of espgmc_cmref"):
+        loops.cut_circuit(texts(top=TOP.replace("xcmref VCM VBN CML VDD VSS espgmc_cmref\n", "")))
 
 
 def test_replica_gate_off_vcm_fails():
