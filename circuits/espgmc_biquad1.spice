@@ -1,7 +1,7 @@
-.subckt espgmc_biquad1 INP INN OUTP OUTN B0 B1 B2 B3 B4 VBN VBC VBP VCM PD VDD VSS
+.subckt espgmc_biquad1 INP INN OUTP OUTN B0 B1 B2 B3 B4 VBN VBC VBCI VBP VCM PD VDD VSS
 
 * two-integrator loop, X = (XP XN), Y = (OUTP OUTN)
-xgin INP INN XP XN CMCX VBN VBC VBP VDD VSS espgmc_gm   ; input, dc gain gm1/gm3
+xgin INP INN XP XN CMCX VBN VBCI VBP VDD VSS espgmc_gm   ; input, its cascode gate follows the input common mode range
 xgfwd XP XN OUTP OUTN CMCY VBN VBC VBP VDD VSS espgmc_gm   ; x to y integrator
 xgfb OUTP OUTN XN XP CMCX VBN VBC VBP VDD VSS espgmc_gm   ; y to x, crossed for negative feedback
 xgq XP XN XN XP CMCX VBN VBC VBP VDD VSS espgmc_gmq1   ; damping, 1/Q1 = 0.765

@@ -17,7 +17,7 @@ from .session import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 # every cell of the filter; sign-off supplies some, drawn ones extracted
-CELLS = ["espgmc_gm", "espgmc_gmin", "espgmc_gmq1", "espgmc_gmq2", "espgmc_cmfb", "espgmc_trim", "espgmc_bias",
+CELLS = ["espgmc_gm", "espgmc_gmin", "espgmc_gmq1", "espgmc_gmq2", "espgmc_cmfb", "espgmc_trim", "espgmc_bias", "espgmc_vbci",
          "espgmc_buffer", "espgmc_biquad1", "espgmc_biquad2", "espgmc"]
 CODES = range(32)
 TRIM_TEMP = 27.0

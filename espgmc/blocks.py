@@ -45,6 +45,7 @@ def _bias_lines(vdd):
         "vss vss 0 0",
         f"ven en 0 {vdd}",
         "xbias en vbn vbc vbp vcm vbb pd vdd vss espgmc_bias",
+        "xinput vbn vbci pd vdd vss espgmc_vbci",
         # line loads of the filter
         "xlbn1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=600 l=2 ad=174 as=174 pd=1200.58 ps=1200.58",
         "xlbn2 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=600 l=2 ad=174 as=174 pd=1200.58 ps=1200.58",
@@ -119,7 +120,9 @@ def gm_deck(header, netlist, vdd, levels):
         else:
             lines += [f"vsp_{name} ip_{name} lvl_{source} dc 0 ac 0.5",
                       f"vsn_{name} in_{name} lvl_{source} dc 0 ac -0.5"]
-        lines += [f"x{name} ip_{name} in_{name} op_{name} on_{name} lvl_{cmc} vbn vbc vbp vdd vss {cell}",
+        # the cell on the filter input has a cascode line of its own
+        cascode = "vbci" if source == "source" else "vbc"
+        lines += [f"x{name} ip_{name} in_{name} op_{name} on_{name} lvl_{cmc} vbn {cascode} vbp vdd vss {cell}",
                   f"vop_{name} op_{name} lvl_{out} 0",
                   f"von_{name} on_{name} lvl_{out} 0",
                   # half the difference of the held output currents, as a voltage for .noise

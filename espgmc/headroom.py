@@ -49,6 +49,7 @@ ROLES = {
 }
 # power-down clamps and the enable inverter carry no current while enabled
 IDLE = {"espgmc_cmfb": {"xinvp", "xinvn", "xclampc", "xclampp", "xclampn"}}
+INPUT_TAG = "input"
 # cells whose OUTP and OUTN are signal nodes
 SIGNAL_CELLS = ("espgmc_gm", "espgmc_gmin", "espgmc_gmq1", "espgmc_gmq2", "espgmc_buffer")
 
@@ -102,6 +103,11 @@ def devices(texts, deck):
             ports = [port.lower() for port in cells[cell].ports]
             signal.update(nodes[ports.index(port)] for port in ("outp", "outn"))
 
+    # the cell on the filter's input pins sits at the transimpedance stage's common mode
+    inputs = top.nodes[0].lower()
+    input_cells = [where for where, instance, _, nodes in found
+                   if instance.cell.lower() in SIGNAL_CELLS and nodes[0] == inputs]
+
     grouped = []
     for where, instance, parent, nodes in found:
         if parent not in ROLES or not is_mos(instance.cell):
@@ -110,6 +116,8 @@ def devices(texts, deck):
         if name in IDLE.get(parent, ()):
             continue
         tag, roles = ROLES[parent]
+        if any(where.startswith(f"{cell}.") for cell in input_cells):
+            tag = INPUT_TAG
         if name not in roles:
             raise ValueError(f"{parent} holds {instance.name}, which has no group")
         drain, _, source, _ = nodes
@@ -157,15 +165,15 @@ def short_devices(rows):
     return count
 
 
-def at_rest(deck, vdd):
-    """The deck with its tones off and its enable rising from zero, for the power-up transient."""
+def at_rest(deck, vdd, vicm=1.0):
+    """The deck with its tones off at the input common mode and its enable rising from zero."""
     rows = deck.splitlines()
     for side in ("vip", "vin"):
         found = [index for index, row in enumerate(rows) if row.lower().startswith(f"{side} ")]
         if len(found) != 1:
             raise ValueError(f"the bench deck has {len(found)} sources {side}")
         fields = rows[found[0]].split()
-        rows[found[0]] = " ".join(fields[:3] + ["dc 1.0"])
+        rows[found[0]] = " ".join(fields[:3] + [f"dc {vicm:.6g}"])
     enable = [index for index, row in enumerate(rows) if row.lower().startswith("ven ")]
     if len(enable) != 1:
         raise ValueError("the bench deck has no single enable source")
@@ -176,7 +184,8 @@ def at_rest(deck, vdd):
 
 def run_headroom():
     header, path, vdd = benches.environment()
-    still, rising = at_rest(benches.harness(header, path, vdd), vdd)
+    vicm = float(os.environ.get("SIGNOFF_VICM", benches.TRIM_VICM))
+    still, rising = at_rest(benches.harness(header, path, vdd), vdd, vicm)
     texts = [Path(path).read_text()] + [level.read_text() for level in benches.levels(path)]
     grouped = devices(texts, still)
     check_complete(grouped)
@@ -220,6 +229,7 @@ def run_headroom():
                             f"{row['vdsat']:.6g} {row['id']:.6g} {margin:.4g}\n")
 
     figures = {"measure_temp_c": temp, "vdd_v": spice.vector("v(vdd)").real[-1],
+               "input_cm_v": float((spice.vector("v(inp)").real[-1] + spice.vector("v(inn)").real[-1]) / 2),
                "settled_mv": 1e3 * moved, "devices": len(rows)}
     figures.update({f"headroom_{group}_mv": value for group, value in sorted(rest.items())})
     figures.update({f"swing_margin_{group}_mv": value - RULE_MV for group, value in sorted(peak.items())})

@@ -23,11 +23,19 @@ def grouped(text=None):
 
 def test_devices_are_named_and_grouped_from_the_netlist():
     found = grouped()
-    assert sorted(found) == ["xdut.xcm.xtaila", "xdut.xg.xcasp", "xdut.xg.xfixp", "xdut.xg.xinp", "xdut.xg.xtailp"]
+    cell = ["xcasp", "xfixp", "xinp", "xtailp"]
+    assert sorted(found) == ["xdut.xcm.xtaila"] + [f"xdut.{g}.{d}" for g in ("xg", "xg2") for d in cell]
     assert found["xdut.xg.xinp"]["device"] == "m.xdut.xg.xinp.msky130_fd_pr__nfet_01v8"
     assert found["xdut.xg.xfixp"]["device"] == "m.xdut.xg.xfixp.msky130_fd_pr__pfet_01v8_lvt"
-    assert found["xdut.xg.xfixp"]["group"] == "gm_load"
+    assert found["xdut.xg2.xfixp"]["group"] == "gm_load"
     assert found["xdut.xcm.xtaila"]["group"] == "cmfb_tail"
+
+
+def test_the_cell_on_the_input_pins_has_its_own_groups():
+    found = grouped()
+    assert found["xdut.xg.xinp"]["group"] == "input_pair"
+    assert found["xdut.xg.xtailp"]["group"] == "input_tail"
+    assert found["xdut.xg2.xinp"]["group"] == "gm_pair"
 
 
 def test_devices_on_the_transconductor_output_are_on_a_signal_node():
@@ -39,7 +47,7 @@ def test_devices_on_the_transconductor_output_are_on_a_signal_node():
 
 def test_repeated_subcircuits_must_agree():
     text = (CASES / "headroom_filter.sp").read_text()
-    assert len(grouped(text + text)) == 5
+    assert len(grouped(text + text)) == 9
     changed = text.replace("xtaila tail VBN", "xtaila tail VBC", 1)
     with pytest.raises(ValueError, match="two different subcircuits espgmc_cmfb"):
         grouped(text + changed)
@@ -92,7 +100,8 @@ def test_no_device_fails():
 
 def test_rest_deck_has_no_tone_and_a_rising_enable():
     still, rising = headroom.at_rest(DECK, 1.62)
-    assert "vip sp 0 dc 1.0" in still.splitlines() and "sin" not in still
+    assert "vip sp 0 dc 1" in still.splitlines() and "sin" not in still
+    assert "vin sn 0 dc 1.1" in headroom.at_rest(DECK, 1.62, vicm=1.1)[0].splitlines()
     assert "ven en 0 1.8" in still.splitlines()
     assert "ven en 0 pwl(0 0 20n 0 20.1n 1.62)" in rising.splitlines()
 

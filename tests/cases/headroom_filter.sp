@@ -12,5 +12,6 @@ xclampp P PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 .ends espgmc_cmfb
 .subckt espgmc INP INN OUTP OUTN EN VDD VSS
 xg INP INN XP XN CMC VBN VBC VBP VDD VSS espgmc_gm
+xg2 XP XN YP YN CMC VBN VBC VBP VDD VSS espgmc_gm
 xcm XP XN VCM CMC VBN PD VDD VSS espgmc_cmfb
 .ends espgmc
