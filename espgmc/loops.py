@@ -273,6 +273,13 @@ class LoopBench:
         return temp, freq, tian(tv, ti)
 
 
+def named_stability(name, freq, loop):
+    try:
+        return stability(freq, loop)
+    except ValueError as failure:
+        raise ValueError(f"loop {name}: {failure}") from None
+
+
 def run_cmfb(bench):
     """Figures of every loop at codes 0 and 31.
 
@@ -289,7 +296,7 @@ def run_cmfb(bench):
         vcm, offsets = bench.check_common_mode()
         for name in LOOPS:
             temp, freq, loop = bench.loop_gain(name)
-            result = stability(freq, loop)
+            result = named_stability(name, freq, loop)
             result["code"] = code
             offsets_by_loop[name].append(1e3 * offsets[name])
             poles_by_loop[name].append(result["rhp_poles"])
@@ -307,14 +314,14 @@ def run_cmfb(bench):
 
     # the replica loop sees no node capacitance, so one code will do
     temp, freq, loop = bench.loop_gain("vcm")
-    result = stability(freq, loop)
+    result = named_stability("vcm", freq, loop)
     figures["vcm_dc_loop_gain_db"] = result["dc_gain_db"]
     figures["vcm_crossover_mhz"] = result["crossover_hz"] / 1e6
     figures["vcm_phase_margin_deg"] = result["margin_deg"]
 
     # the master loop closes around its own replica, so one code will do as well
     temp, freq, loop = bench.loop_gain("cm_master")
-    result = stability(freq, loop)
+    result = named_stability("cm_master", freq, loop)
     figures["cm_master_dc_loop_gain_db"] = result["dc_gain_db"]
     figures["cm_master_crossover_mhz"] = result["crossover_hz"] / 1e6
     figures["cm_master_phase_margin_deg"] = result["margin_deg"]
