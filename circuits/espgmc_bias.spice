@@ -77,34 +77,42 @@ xdc VBC VBC xc VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 
 xlc xc xc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ puts cf source near 0.58 V
 
 * vcm replica
-* The amplifier moves vcm until the replica tail drain sits at tref, the tail's own saturation
-* voltage plus a fixed margin, so every tail keeps about 0.09 V above vdsat at every corner.
+* The amplifier moves vcm until the replica tail drain sits at tref, 85 mV above the tail's
+* vdsat fast and hot at 1.62 V and up to 115 mV slow and cold.
 xcr VDD VBC xr VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 cf
-xpr xr VCM tail VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 pf, gate on vcm, the loop's cut
+xpr xr VCM tail VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 pf, gate on vcm, where the cmfb bench cuts the loop
 xtr tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 tf
+* The former divider drew 6 uA from vbn, and the cells' tail and load currents are balanced
+* with it: without it every tail runs 2.5% higher and the cmc loads lose 40 mV, fast and hot.
+xrb1 VBN rb VSS sky130_fd_pr__res_high_po w=0.5 l=105.6 $ vbn bleed, as the former divider
+xrb2 rb VSS VSS sky130_fd_pr__res_high_po w=0.5 l=59.2
 
 * vcm target
-* xgd at four times the tail density gives vth + 2 vov, xgr adds a fixed I R, and xga at the
-* tail density over the tail copy xgb leaves tref at vov + I R less xga's body effect.
+* xgd is a tail copy at the tail density, xgr adds I R, and the lvt xga at the tail density
+* over the tail copy xgb leaves tref at I R plus the std-lvt threshold step less xga's body
+* effect. The I R grows with temperature by less than the tails' vdsat, so the margin is
+* largest cold, where today's node common mode sits lowest.
 xrgs VDD sgs VDD sky130_fd_pr__res_high_po w=2 l=14 $ 2 lf resistors
 xgs g pm sgs VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 lf, its mismatch moves tref
-xgr g gd VSS sky130_fd_pr__res_high_po w=4 l=35 $ margin, about 0.12 V at 27 C, sets vds - vdsat of the tails
-xgd gd gd VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ half a tf at 2 lf
-xga VDD g tref VSS sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1 tf
+xgr g gd VSS sky130_fd_pr__res_high_po w=4 l=48 $ margin, about 0.16 V at 27 C
+xgd gd gd VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 tf at 2 lf
+xga VDD g tref VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1 tf, lvt
 xgb tref VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1 tf
 
 * vcm amplifier
-* The pmos pair takes the replica tail and tref directly (0.2 to 0.3 V inputs), its sources sit
-* near 0.9 V, so a common-source stage with miller compensation lifts vcm to about 1 V.
+* The pmos pair takes the replica tail and tref directly (0.2 to 0.3 V inputs) with its sources
+* near 0.95 V, so a common-source stage with miller compensation lifts vcm to about 1 V.
 xat at pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA
-xaa da tail at VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 80 um2, sets most of the offset
+xaa da tail at VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 80 um2, the largest share of the offset
 xab o1 tref at VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xma da da VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low vgs keeps the pair saturated, fast and hot
 xmb o1 da VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xos VCM o1 VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ xmb's density at 20 uA, no systematic offset
-xol VCM pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA
-xrz o1 cz VSS sky130_fd_pr__res_high_po w=2 l=70 $ zero into the left half plane
-xcc cz VCM sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ about 0.7 pF, bottom plate on vcm
+xos VCM o1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ xmb's current per square at 30 uA, light gate
+xol VCM pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 30 uA
+* A fast rise pulls o1 up through xcc with vcm, so xos takes over before vcm passes its value.
+xrz o1 cz VSS sky130_fd_pr__res_high_po w=2 l=25 $ zero into the left half plane
+xcc cz VCM sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.85 pF, bottom plate on vcm
+xqz cz PD VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties xcc in power-down, short gaps start like long ones
 
 * wake timer
 * xcd charges from a copy of a reference unit, so the boost lasts C/I like the line charge and
@@ -192,5 +200,5 @@ cwb VBB VSS 100f $ wire estimate
 cwm VCM VSS 100f $ wire estimate
 cwd PD VSS 100f $ wire estimate
 cbp on VSS 10f $ bottom-plate estimate of xcs
-cbc VCM VSS 50f $ bottom-plate estimate of xcc
+cbc VCM VSS 60f $ bottom-plate estimate of xcc
 .ends espgmc_bias
