@@ -33,6 +33,25 @@ Unequal section frequencies
    capacitance. The gate-oxide capacitors of X1 and Y1 were reduced by 5 um of width each, which brings both
    sections to within 0.2% of each other.
 
+Node common mode off VCM
+   The nodes rested 83 mV below VCM (X1, ss_cold_rclow) to 104 mV above (Y1, ff_hot), because each CMFB
+   amplifier gains only about 1.4 and its zero-error CMC level does not track what the CMC loads need. The
+   tails of the first section kept 47.5 mV at ss_cold_rclow and ``gm_tracking`` read 0.6068 there. A master
+   loop in ``espgmc_cmref`` now sets the level of every amplifier from a replica of one cell side, and the
+   nodes rest within 8 mV of VCM at the five corners (``cmfb``, development run).
+
+Q of the first section after the master loop
+   With the nodes at VCM the loads and cascodes sit at other drain voltages and the node conductance rose, so
+   the extracted first section peaked 2.47 to 2.75 dB (Q 1.21 at ss_cold) against 2.65 to 3.37 dB. The
+   degeneration resistor of ``espgmc_gmq1`` was lengthened from 21.05 to 23 um, which gave 2.91 to 3.25 dB at
+   23.4 um in a trial (``section``, three corners, extracted) and is centred at 23 um.
+
+Q of the second section after the master loop
+   The same change raised the second section's Q, and the trimmed response at tt deviated 0.79 dB from the
+   Butterworth shape (0.11 dB before). Lengthening the degeneration resistor of ``espgmc_gmq2`` made it worse
+   (1.36 dB at 10 um, 1.83 dB at 10.5 um), shortening it from 9.1 to 8.3 um brought it to 0.15 dB
+   (``response``, tt, development runs).
+
 Bias
 ----
 
@@ -61,6 +80,13 @@ Slow multiplier
 Power-down leakage
    Short-channel ``pfet_01v8_lvt`` devices (l = 0.35 um) leaked 25 uA in power-down at ff_hot. The VBC
    sources and the logic PMOS moved to l = 0.5 and 1 um, which leaves 4.5 uA for the bias block alone.
+
+VCM mismatch
+   VCM scattered with a sigma of 20.8 mV over 30 samples, from the replica amplifier's minimum PMOS level
+   shifters and their sources, and its target of 0.36 VBN gave the least tail margin where the overdrive is
+   highest. The amplifier now takes the replica tail and its target on an lvt pair of 80 um2 per side with a
+   second stage, and the target is the tail's saturation voltage plus an I R margin. The sigma is 3.13 mV
+   (``gm``, 30 samples, tt).
 
 Benches
 -------

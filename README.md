@@ -94,7 +94,7 @@ Pins
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 to 85 C |
-| INP, INN | input | from the transimpedance stage through 200 ohm each side, common mode 1.0 V |
+| INP, INN | input | from the transimpedance stage through 200 ohm each side, common mode 0.9 to 1.1 V |
 | OUTP, OUTN | output | to the limiting amplifier, 150 fF per side, common mode 0.41 V at tt |
 | EN | input | high enables the filter |
 | TRIM0 to TRIM4 | input | binary capacitor code, static, VSS or VDD; code 31 is the most capacitance |
@@ -107,9 +107,11 @@ Blocks
 | `espgmc_gm` | `circuits/espgmc_gm.spice` | unit transconductor, 398 uS at tt: degenerated `nfet_01v8` pair, split tails, NMOS cascodes, degenerated `pfet_01v8_lvt` loads with a CMFB-controlled part |
 | `espgmc_gmin` | `circuits/espgmc_gmin.spice` | input transconductor of the second section, the unit cell with a 5.6% shorter degeneration resistor (Gm 3.5% higher), which returns the DC loss of both sections and the buffer |
 | `espgmc_gmq1`, `espgmc_gmq2` | `circuits/espgmc_gmq1.spice`, `circuits/espgmc_gmq2.spice` | damping transconductors, the unit cell scaled to 0.765 and 1.848 |
-| `espgmc_cmfb` | `circuits/espgmc_cmfb.spice` | continuous-time common-mode feedback of one node pair, clamps the pair to VSS and CMC to VDD in power-down |
+| `espgmc_cmfb` | `circuits/espgmc_cmfb.spice` | continuous-time common-mode feedback of one node pair, with a level sink on CML; clamps the pair to VSS and CMC to VDD in power-down |
+| `espgmc_cmref` | `circuits/espgmc_cmref.spice` | master common-mode loop: a quarter-size replica of one side of the unit cell, a copy of the CMFB amplifier and a comparator that sets CML, so every node rests at VCM |
+| `espgmc_vbci` | `circuits/espgmc_vbci.spice` | cascode line of the first section's input cell, 0.1 V above VBC, so its pair keeps its headroom from 0.9 to 1.1 V of input common mode |
 | `espgmc_trim` | `circuits/espgmc_trim.spice` | 5-bit binary bank of `cap_mim_m3_1` units (3.96 um square, the LSB 4.26 um) switched to VSS, both sides, bottom plates brought out as ports |
-| `espgmc_bias` | `circuits/espgmc_bias.spice` | beta multiplier whose core is a scaled copy of the pair device and whose resistor is built of degeneration-resistor units, edge start-up, line mirrors, VCM replica, enable inverter, RC-timed wake boost, power-down clamps |
+| `espgmc_bias` | `circuits/espgmc_bias.spice` | beta multiplier whose core is a scaled copy of the pair device and whose resistor is built of degeneration-resistor units, edge start-up, line mirrors, VCM replica with an lvt amplifier and a saturation-voltage target, enable inverter, RC-timed wake boost, power-down clamps |
 | `espgmc_buffer` | `circuits/espgmc_buffer.spice` | `nfet_01v8_lvt` source followers with body on source, 200 uA sinks |
 | `espgmc_biquad1`, `espgmc_biquad2` | `circuits/espgmc_biquad1.spice`, `circuits/espgmc_biquad2.spice` | one section each, with two CMFB amplifiers, two trim banks and gate-oxide node capacitors; the first is drawn, the second carries the wire and bottom-plate estimates taken from the first's extraction |
 | `espgmc` | `circuits/espgmc.spice` | top level |
@@ -147,13 +149,13 @@ is on the pending list, which `signoff/pending` keeps with the figure and reason
 | `model` | command, block benches, the model and the transistor trim | `fc_error_pct` (model against transistors at the transistor code), `code_difference`, the model's `step_max_pct`, `noise_uv` |
 | `noise` | command, trimmed `.noise` | `noise_uv` from 1 to 100 MHz |
 | `distortion` | command, trimmed transient | `hd3_dbc` at 10 MHz, 300 mVpp differential |
-| `cmfb` | command, loop gain by Tian's injection | `phase_margin_deg` of the four common-mode loops, `vcm_phase_margin_deg` of the VCM replica loop |
+| `cmfb` | command, loop gain by Tian's injection | `phase_margin_deg`, `cm_offset_mv` and `rhp_poles` of each of the four common-mode loops, `vcm_phase_margin_deg` of the VCM replica loop, `cm_master_phase_margin_deg` of the master loop |
 | `range` | command, one trim at 27 C and 1.8 V, then AC at 0 and 85 C and 1.62 and 1.98 V | `fc_error_pct` of each combination, `supply_shift_pct` at 1.62 and 1.98 V against 1.8 V at 27 C |
 | `section` | command, analog configuration | `peaking_db` of the first section over its DC gain at the trimmed code |
 | `dc` | deck `benches/dc.sp` | `gain_db` from a +-50 mV step at code 16 |
 | `wake` | deck `benches/wake.sp`, code 31 | `settle_error_pct`, `power_mw`, `powerdown_ua` |
 | `offset` | deck `benches/offset.sp`, 30 mismatch samples | `offset_mv`, `offset_trimmed_mv` |
-| `gm` | deck `benches/gm.sp`, unit cell with the real bias | `gm_us`, `gm_r` (Gm times one degeneration resistor measured in the same run) |
+| `gm` | deck `benches/gm.sp`, unit cell with the real bias, inputs at VCM (`input_cell = 0`) or at 1.0 V (`input_cell = 1`) | `gm_us`, `gm_r` (Gm times one degeneration resistor measured in the same run), `vcm_v` |
 | `startup` | deck `benches/startup.sp` | `startup_ns` from an enable edge and from a 10 us supply ramp |
 | `celloffset` | deck `benches/celloffset.sp`, no row | input offset of each cell type, for the model's offset over mismatch samples |
 
@@ -163,7 +165,12 @@ The project's own rows are `gm_tracking` (Gm R within 1% of typical at every cor
 `dc_gain_range` (DC gain within 0.5 dB at 1.62 and 1.98 V and 0 and 85 C), `corner_frequency_range` (the
 corner within 10% at those four combinations after one trim at 27 C and 1.8 V), `supply_sensitivity` (at
 most 1.5% from 1.8 V to either end of the supply at a fixed code) and `trim_reach_high_margin` and
-`trim_reach_low_margin` (both ends of the trim 1% beyond 50 MHz).
+`trim_reach_low_margin` (both ends of the trim 1% beyond 50 MHz), `cm_offset` (every node pair within
+10 mV of VCM), `cm_loops_open_loop_stable` (no cut common-mode loop with an open-loop right-half-plane pole),
+`cm_master_stability` (the master loop's margin), `vcm_sigma` (VCM's sigma over 30 samples at most 5 mV) and
+the input common-mode rows `dc_gain_input_cm`, `hd3_input_cm`, `wake_input_cm` and
+`corner_frequency_input_cm` (at 0.9 and 1.1 V, the last three at ss_cold_rclow and ff_hot_lowvdd, the corner
+trimmed at 1.0 V). Decks and trimmed benches take the input common mode from the parameter `vicm`.
 
 The command benches are in `espgmc/benches.py` and `espgmc/loops.py`. Each loads the filter once into an
 in-process ngspice session (`espgmc/session.py`) and includes from `circuits/` only the cells that sign-off
