@@ -35,7 +35,9 @@ per side, so omega0 = 2 Gm / C, Q = Gm / Gmq and the DC gain is Gm1 / Gm3.
 Results
 -------
 
-Figures copied from `spec/table.md` of the CI run of this tree (signoff 1.6c, `.ci/run` on a clean clone
+The table below is from the CI run of the tree before the master common-mode loop, the new VCM replica and the input cascode line; it was not redrawn for this tree. A development whole run of this tree (schematic with the first section extracted) read a trimmed response deviation of 0.15 dB at tt, corner errors up to 4.2%, noise up to 335 uV, HD3 -44.2 dBc worst, DC gain -0.21 to +0.03 dB, wake 1.61% worst (ss_cold), 8.66 mW at tt and 1.77 uA powered down at ff_hot; its rows on trim, model, range, cmfb, gm and start-up had not finished when it was read, and the node offsets, VCM sigma and loop margins of this tree come from the single-bench runs in `doc/design.rst`.
+
+Figures copied from `spec/table.md` of the CI run of the earlier tree (signoff 1.6c, `.ci/run` on a clean clone
 with an empty HOME, 592 s on 8 cores, which runs `signoff run` on both configurations):
 `signoff/espgmc.toml` ended SIGNOFF OPEN, with the first section simulated from its capacitance-only
 extraction and the rest from the schematic ("on the schematic" in the status column below stands for
