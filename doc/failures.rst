@@ -416,3 +416,28 @@ Estimates of the second section
    bottom plate to XP from 31.1 to 31.8 fF, CMCX from 160 to 157 fF), so the node capacitance of the two
    sections still agrees. The off-state capacitance of the bank, about 72 fF per side, is over the plan's
    50 fF budget and is listed in ``signoff/pending``.
+
+HD3 stretch, fourth release
+---------------------------
+
+These trials ran on the tree before the master common-mode loop and the new VCM replica (schematic with the
+first section extracted, development runs). None of them is in the circuits of this tree.
+
+Second section at 1.25 times with the unit's load split
+   The second section's forward, feedback and input cells at ten fingers with 8 fixed and 2 CMC load fingers
+   lifted Y2 by about 33 mV and X2 by 12 mV at tt, and HD3 read -47.6 dBc at ss_cold, -48.2 at ff_hot and
+   -49.0 at tt. The X2 node's own HD3 rose from -42.6 to -38.6 dBc with the load split as the only change.
+
+Second section at 1.25 times with 7 + 3 loads
+   HD3 read -50.3, -51.3, -50.8, -58.2 and -53.5 dBc (tt, ss_cold, ff_hot, ss_cold_rclow, ff_hot_lowvdd), but
+   the DC gain read -0.552 dB at ss_cold_rclow, 85 C and 1.62 V and the response deviation at tt 0.39 dB,
+   because the wider tails near triode raised the feedback cell's Gm by 3.7% against the input cell's 1.2%.
+   With the input cell at 1.054 of the unit and the damping cell at 1.813 every binding row ran met, HD3 read
+   -50.0 dBc at tt (0.003 dB inside), noise 367.5 uV at ff_hot and power 8.68 mW at tt. The node common mode
+   moves HD3 by about 3 dB per 20 to 40 mV, so this cut must be run again on the master loop before it can
+   be kept.
+
+Both sections at 1.25 times
+   HD3 read -66.5 dBc at ss_cold and -55.1 at tt for 9.25 mW, but the noise read 380.5 uV at ff_hot against
+   the 370 uV budget of this change, because the tails' and loads' noise current grows with the cell current.
+
