@@ -14,15 +14,21 @@ xlbp2 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=525 l=2 ad=152.25 as=152.25 
 xlbb 0 vbb 0 0 sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * +-5 mV differential steps through 200 ohm per side
-* The cells that set omega0 take their inputs from a node at VCM; the input cell of the
-* first section (input_cell = 1) sits at the transimpedance stage's 1.0 V.
+* The cells that set omega0 take their inputs from a node at VCM and their cascode gate from
+* VBC. The input cell of the first section sits at the transimpedance stage's 1.0 V with its
+* own cascode line; input_cell picks which of the two is measured.
 vstep step 0 pwl(0 5m 1.5u 5m 1.5001u -5m)
-vfix fix 0 {input_cell}
-ecm cm fix vcm 0 {1 - input_cell}
-ebp sp cm step 0 1
-ebn sn cm step 0 -1
+ebp sp vcm step 0 1
+ebn sn vcm step 0 -1
 rsp sp inp 200
 rsn sn inn 200
+ebp1 sp1 fix step 0 1
+ebn1 sn1 fix step 0 -1
+vfix fix 0 1.0
+rsp1 sp1 inp1 200
+rsn1 sn1 inn1 200
+xinput vbn vbci pd vdd 0 espgmc_vbci
+vpick pick 0 {input_cell}
 
 * outputs held at vcm, cmc on the fixed load line
 xdut inp inn outp outn vbp vbn vbc vbp vdd 0 espgmc_gm
@@ -30,6 +36,11 @@ vop outp hp 0
 von outn hn 0
 ehp hp 0 vcm 0 1
 ehn hn 0 vcm 0 1
+xfirst inp1 inn1 outp1 outn1 vbp vbn vbci vbp vdd 0 espgmc_gm
+vop1 outp1 hp1 0
+von1 outn1 hn1 0
+ehp1 hp1 0 vcm 0 1
+ehn1 hn1 0 vcm 0 1
 
 * degeneration resistor copy
 * Sixteen units in four strings of four average out the copy's own mismatch.
@@ -53,16 +64,18 @@ xr16 r16 0 0 sky130_fd_pr__res_high_po w=4 l=17.7
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(r1) i(vop) i(von) v(vcm) v(xbias.rs)
+save v(pick) v(inp) v(inn) v(inp1) v(inn1) v(r1) i(vop) i(von) i(vop1) i(von1) v(vcm) v(xbias.rs)
 tran 1n 3u
-let idiff = i(vop) - i(von)
-let vdiff = v(inp) - v(inn)
+let pick = v(pick)[0]
+let idiff = (1 - pick) * (i(vop) - i(von)) + pick * (i(vop1) - i(von1))
+let vdiff = (1 - pick) * (v(inp) - v(inn)) + pick * (v(inp1) - v(inn1))
+let vin = (1 - pick) * v(inp) + pick * v(inp1)
 meas tran ihigh avg idiff from=1.2u to=1.5u
 meas tran ilow avg idiff from=2.7u to=3u
 meas tran vhigh avg vdiff from=1.2u to=1.5u
 meas tran vlow avg vdiff from=2.7u to=3u
 meas tran vr avg v(r1) from=2.7u to=3u
-meas tran vin_cm avg v(inp) from=2.7u to=3u
+meas tran vin_cm avg vin from=2.7u to=3u
 
 * gm is the current into one output per volt of differential input
 let gm_us = 1e6 * abs(ihigh - ilow) / (2 * (vhigh - vlow))

@@ -91,7 +91,7 @@ xrb2 rb VSS VSS sky130_fd_pr__res_high_po w=0.5 l=59.2
 * xgd is a tail copy at the tail density, xgr adds I R, and the lvt xga at the tail density
 * over the tail copy xgb leaves tref at I R plus the std-lvt threshold step less xga's body
 * effect. The I R grows with temperature by less than the tails' vdsat, so the margin is
-* largest cold, where today's node common mode sits lowest.
+* largest cold.
 xrgs VDD sgs VDD sky130_fd_pr__res_high_po w=2 l=14 $ 2 lf resistors
 xgs g pm sgs VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 lf, its mismatch moves tref
 xgr g gd VSS sky130_fd_pr__res_high_po w=4 l=48 $ margin, about 0.16 V at 27 C

@@ -25,6 +25,7 @@ cwyp OUTP VSS 20f   ; wire estimate
 cwyn OUTN VSS 20f   ; wire estimate
 cwcx CMCX VSS 157f   ; wire estimate, as extracted in the first section
 cwcy CMCY VSS 95f   ; wire estimate, as extracted in the first section
+cwcml CML VSS 146f   ; wire estimate, as extracted in the first section
 
 * bottom-plate estimates, from the extraction of the drawn first section
 * Each depends on the state of its bit, so it sits on the bank port and not on the node.

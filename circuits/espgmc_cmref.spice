@@ -33,18 +33,18 @@ xaclampc CMR apdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * master
 * The replica node is the loop's slow node, set by xcc with xrz for a zero near the crossover.
 * The level sinks span about 1.3 to 10 uA over the corners, and xmo takes a fixed share of the
-* mirror so that the pair stays away from its ends over that span. The pair is long so that
-* the loop gain stays low enough for xcc to be small, and the replica keeps up with the nodes
-* after an enable.
-xmt mt VBN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58   ; two tail fingers
-xma VDD rep mt VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; strong inversion
-xmb md VCM mt VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror so that the pair stays away from its ends over that span. The loop gain is kept low
+* (long pair, one tail finger) so that xcc stays small and the replica keeps up with the
+* nodes after an enable.
+xmt mt VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58   ; one tail finger
+xma VDD rep mt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; strong inversion, lvt for the tail's headroom
+xmb md VCM mt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd md md VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmm CML md VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdl CML CML VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; as each level sink
-xmo CML VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58   ; 0.6 tail finger
-xrz rep cz VSS sky130_fd_pr__res_high_po w=1 l=20
-xcc VSS cz VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=6 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; about 1.4 pF of gate oxide
+xmo CML VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=2 ad=1.044 as=1.044 pd=7.78 ps=7.78   ; a quarter of a tail finger
+xrz rep cz VSS sky130_fd_pr__res_high_po w=1 l=25
+xcc VSS cz VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; about 1.4 pF of gate oxide
 
 * power-down clamps
 xqc CML PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -3,7 +3,7 @@
 * input pair
 xinp drn INP sp VSS sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58   ; 6 pair fingers, gm/id near 18
 xinn drp INN sn VSS sky130_fd_pr__nfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xrdeg sp sn VSS sky130_fd_pr__res_high_po w=4 l=23   ; 0.765 gm less the node losses, q1 = 1.307
+xrdeg sp sn VSS sky130_fd_pr__res_high_po w=4 l=21.05   ; 0.765 gm less the node losses, q1 = 1.307
 
 * split tails
 xtailp sp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=2 ad=26.1 as=26.1 pd=180.6 ps=180.6   ; 6 tail fingers, 0.15 V overdrive at l = 2 um

@@ -3,7 +3,7 @@
 * input pair
 xinp drn INP sp VSS sky130_fd_pr__nfet_01v8 w=225 l=0.5 ad=65.25 as=65.25 pd=450.58 ps=450.58   ; 15 pair fingers, gm/id near 18
 xinn drp INN sn VSS sky130_fd_pr__nfet_01v8 w=225 l=0.5 ad=65.25 as=65.25 pd=450.58 ps=450.58
-xrdeg sp sn VSS sky130_fd_pr__res_high_po w=4 l=8.3   ; 1.848 gm less the node losses, q2 = 0.541
+xrdeg sp sn VSS sky130_fd_pr__res_high_po w=4 l=9.1   ; 1.848 gm, q2 = 0.541
 
 * split tails
 xtailp sp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=225 l=2 ad=65.25 as=65.25 pd=450.6 ps=450.6   ; 15 tail fingers, 0.15 V overdrive at l = 2 um

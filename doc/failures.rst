@@ -40,17 +40,21 @@ Node common mode off VCM
    loop in ``espgmc_cmref`` now sets the level of every amplifier from a replica of one cell side, and the
    nodes rest within 8 mV of VCM at the five corners (``cmfb``, development run).
 
-Q of the first section after the master loop
-   With the nodes at VCM the loads and cascodes sit at other drain voltages and the node conductance rose, so
-   the extracted first section peaked 2.47 to 2.75 dB (Q 1.21 at ss_cold) against 2.65 to 3.37 dB. The
-   degeneration resistor of ``espgmc_gmq1`` was lengthened from 21.05 to 23 um, which gave 2.91 to 3.25 dB at
-   23.4 um in a trial (``section``, three corners, extracted) and is centred at 23 um.
+Damping cells tuned on a mixed tree
+   While the master loop and the VCM replica were merged, the damping resistors were re-tuned on a tree that
+   held an unfinished master comparator. The first section then peaked 2.47 dB at ss_cold, and lengthening
+   ``espgmc_gmq1`` to 23 um and shortening ``espgmc_gmq2`` to 8.3 um brought the response at tt to 0.15 dB.
+   On the finished circuits the same lengths put the extracted first section at 3.27 to 3.48 dB against at
+   most 3.37 dB (whole run on a clean clone), because the two changes had compensated each other. Both
+   resistors are back at 21.05 and 9.1 um, which give 2.83 to 3.01 dB and 0.108 dB at tt (``section`` at
+   three corners, extracted, and ``response`` at tt). Each damping resistor is now tuned only on the tree
+   that is committed.
 
-Q of the second section after the master loop
-   The same change raised the second section's Q, and the trimmed response at tt deviated 0.79 dB from the
-   Butterworth shape (0.11 dB before). Lengthening the degeneration resistor of ``espgmc_gmq2`` made it worse
-   (1.36 dB at 10 um, 1.83 dB at 10.5 um), shortening it from 9.1 to 8.3 um brought it to 0.15 dB
-   (``response``, tt, development runs).
+Master comparator tail in triode
+   The master loop's first comparator had a standard-threshold pair of w = 4 um on two tail fingers, and its
+   tail ran 5 to 74 mV into triode at every corner. An lvt pair on one tail finger, with a quarter tail
+   finger taking a fixed share of the mirror, leaves the tail 100 to 161 mV (``make headroom``, five
+   corners, schematic).
 
 Bias
 ----
@@ -85,7 +89,7 @@ VCM mismatch
    VCM scattered with a sigma of 20.8 mV over 30 samples, from the replica amplifier's minimum PMOS level
    shifters and their sources, and its target of 0.36 VBN gave the least tail margin where the overdrive is
    highest. The amplifier now takes the replica tail and its target on an lvt pair of 80 um2 per side with a
-   second stage, and the target is the tail's saturation voltage plus an I R margin. The sigma is 3.13 mV
+   second stage, and the target is the tail's saturation voltage plus an I R margin. The sigma is 3.73 mV
    (``gm``, 30 samples, tt).
 
 Benches

@@ -56,8 +56,11 @@ ROLES = {
         "xsp": "sink", "xsn": "sink",
     }),
 }
-# power-down clamps and the enable inverter carry no current while enabled
-IDLE = {"espgmc_cmfb": {"xinvp", "xinvn", "xclampc", "xclampp", "xclampn"}, "espgmc_cmref": {"xainvp", "xainvn", "xaclampc", "xcc", "xqc", "xqr"}}
+# power-down clamps, enable inverters and the compensation capacitor carry no current while enabled
+IDLE = {
+    "espgmc_cmfb": {"xinvp", "xinvn", "xclampc", "xclampp", "xclampn"},
+    "espgmc_cmref": {"xainvp", "xainvn", "xaclampc", "xcc", "xqc", "xqr"},
+}
 INPUT_TAG = "input"
 # cells whose OUTP and OUTN are signal nodes
 SIGNAL_CELLS = ("espgmc_gm", "espgmc_gmin", "espgmc_gmq1", "espgmc_gmq2", "espgmc_buffer")
