@@ -108,8 +108,7 @@ class Filter:
         self.input_cm = vicm
 
     def measured_input_cm(self):
-        """Input common mode of the last operating point, at the filter's pins."""
-        return float((self.spice.vector("v(inp)").real[-1] + self.spice.vector("v(inn)").real[-1]) / 2)
+        return input_common_mode(self.spice)
 
     def set_code(self, code):
         for bit in range(5):
@@ -145,6 +144,11 @@ class Filter:
         vbn = self.spice.vector("v(xdut.vbn)").real[-1]
         if not 0.3 < vbn < self.vdd - 0.3:
             raise SpiceError(f"bias is not running: VBN = {vbn:.3f} V")
+
+
+def input_common_mode(spice):
+    """Input common mode of the last analysis point, at the filter's pins."""
+    return float((spice.vector("v(inp)").real[-1] + spice.vector("v(inn)").real[-1]) / 2)
 
 
 def at_trim_temperature(filt):

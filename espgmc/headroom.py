@@ -241,7 +241,7 @@ def run_headroom():
                             f"{row['vdsat']:.6g} {row['id']:.6g} {margin:.4g}\n")
 
     figures = {"measure_temp_c": temp, "vdd_v": spice.vector("v(vdd)").real[-1],
-               "input_cm_v": float((spice.vector("v(inp)").real[-1] + spice.vector("v(inn)").real[-1]) / 2),
+               "input_cm_v": benches.input_common_mode(spice),
                "settled_mv": 1e3 * moved, "devices": len(rows)}
     figures.update({f"headroom_{group}_mv": value for group, value in sorted(rest.items())})
     figures.update({f"swing_margin_{group}_mv": value - RULE_MV for group, value in sorted(peak.items())})
