@@ -24,7 +24,7 @@ cln outn 0 150f
 
 .control
 set num_threads=1
-tran 0.5n 2u
+tran 2n 2u
 let out = v(outp) - v(outn)
 meas tran out_high avg out from=0.8u to=1u
 meas tran out_low avg out from=1.8u to=2u

@@ -24,7 +24,7 @@ cln outn 0 150f
 
 .control
 set num_threads=1
-tran 0.5n 1u
+tran 2n 1u
 let out = v(outp) - v(outn)
 meas tran offset_code0 avg out from=0.8u to=1u
 let offset_mv = offset_code0 * 1000
@@ -32,7 +32,7 @@ echo "offset_mv = $&offset_mv"
 
 alterparam trim_high=1
 reset
-tran 0.5n 1u
+tran 2n 1u
 let code31_bit4 = v(t4)[length(time) - 1]
 print code31_bit4
 let out = v(outp) - v(outn)

@@ -30,7 +30,7 @@ cln outn 0 150f
 
 .control
 set num_threads=1
-tran 0.2n 11.13u
+tran 1n 11.13u
 meas tran supply_on avg i(vdd) from=4.55u to=5.05u
 meas tran supply_off avg i(vdd) from=2.55u to=3.05u
 let power_mw = -supply_on * v(vdd)[0] * 1000

@@ -295,7 +295,7 @@ def run_distortion(filt):
     periods = 20
     start = 300e-9
     stop = start + periods / TONE_HZ
-    temp = filt.spice.analysis(f"tran 0.1n {stop:g} 0 0.1n")
+    temp = filt.spice.analysis(f"tran 0.2n {stop:g} 0 0.2n")
     filt.check_bias(analysis=None)
     time = filt.spice.vector("time").real
     out = filt.spice.vector("v(outp)").real - filt.spice.vector("v(outn)").real
