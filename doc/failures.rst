@@ -424,8 +424,9 @@ Estimates of the second section
 HD3 stretch, fourth release
 ---------------------------
 
-These trials ran on the tree before the master common-mode loop and the new VCM replica (schematic with the
-first section extracted, development runs). None of them is in the circuits of this tree.
+The first three trials ran on the tree before the master common-mode loop and the new VCM replica, the
+fourth on this tree (schematic with the first section extracted, development runs). None of them is in the
+circuits of this tree.
 
 Second section at 1.25 times with the unit's load split
    The second section's forward, feedback and input cells at ten fingers with 8 fixed and 2 CMC load fingers
@@ -445,3 +446,32 @@ Both sections at 1.25 times
    HD3 read -66.5 dBc at ss_cold and -55.1 at tt for 9.25 mW, but the noise read 380.5 uV at ff_hot against
    the 370 uV budget of this change, because the tails' and loads' noise current grows with the cell current.
 
+Second section at 1.25 times on the master loop
+   The cut of the 7 + 3 trial was run again on this tree. ``espgmc_gm2`` (ten fingers, degeneration
+   19.4 um) served as the second section's forward and feedback cells, ``espgmc_gmin`` went to ten fingers
+   and 17.89 um, ``espgmc_gmq2`` to 19 fingers and 10.29 um, and the X2 and Y2 oxide capacitors to 42.1 and
+   103.7 um. The loads were split three to one as in every other cell of this tree (7.5 and 2.5 fingers,
+   14.25 and 4.75 in the damping cell), and in a second run with the trial's own 7 and 3 (14 and 5) load
+   fingers and its oxide capacitors of 42.7 and 103.9 um. The ``distortion`` bench at an input common mode
+   of 1.0 V read:
+
+   =============  ==============  ==============  ===============================
+   Corner         Three to one    7 + 3           This tree, whole run
+   =============  ==============  ==============  ===============================
+   tt             -50.0 dBc       -51.2 dBc       -46.6 dBc
+   ss_cold        -47.4 dBc       -48.0 dBc       -44.2 dBc
+   ss_cold_rclow  -49.2 dBc       -50.1 dBc       -45.6 dBc
+   ff_hot         -54.1 dBc       not run         -50.0 dBc
+   ff_hot_lowvdd  -52.6 dBc       not run         not recorded
+   =============  ==============  ==============  ===============================
+
+   Both miss at ss_cold, by 2.6 and 2.0 dB. The 7 + 3 split also fails ``cm_offset``, since ``cmfb`` put
+   X2 15.3 mV and Y2 19.4 mV below VCM at ss_cold, where the three-to-one split holds them 5.3 and 3.9 mV
+   below. The earlier run of the cut found its margin at the slow corners (-51.3 dBc at ss_cold, -58.2 at
+   ss_cold_rclow) with the nodes up to about 80 mV below VCM. The master loop now holds them at VCM, and
+   lowering them by another 10 to 16 mV, already past the row's 10 mV, bought only 0.6 dB.
+
+   The other rows run with the three-to-one split were met: response deviation 0.21 dB at tt, code 0 at
+   50.87 MHz at ss_cold, code 31 at 49.16 MHz at ff_hot, noise 362.1 uV at ff_hot, and at ss_cold the four
+   node loops within 7.8 mV of VCM with at least 73.5 deg of phase margin, the master loop's included.
+   ``dc``, ``wake`` and the power were not run, since HD3 had already missed.
