@@ -142,8 +142,8 @@ A second reading of the plan raised four cases. Each was run on the shortest ben
      - The model agreement row can pass with a wrong model, because each side trims to its own code.
      - fixed
      - The model bench evaluates the model at the code that the transistor trim search picked and prints
-       the difference of the model's own code as ``code_difference``.
-     - ``model_agreement`` and ``code_difference`` at every corner, see the model notes.
+       the difference of the model's own code as ``code_difference``, held by ``model_agreement`` at
+       every corner.
    * - C
      - A wake figure sampled at one instant passes a filter that is still ringing.
      - fixed

@@ -285,7 +285,7 @@ Missed limits
 
 dc_gain_fast_low_supply
    -1.34 dB at ff, 85 C, 1.62 V against 0 +- 0.5 dB. The fixed loads take their gate from VBP at about
-   0.5 V of overdrive, so they leave saturation once the node is above VBP + |Vth| (0.89 V there) while the
+   0.5 V of overdrive, so they leave saturation once the node is above VBP plus the threshold (0.89 V there) while the
    node sits near VCM (0.95 V).
 
    1. Tracking bias and l = 3 um loads: the current at ff_hot fell from 1.68 to 1.33 of typical. -2.21 dB

@@ -3,7 +3,7 @@ Production trim
 
 The corner frequency follows one RC product, which the 5-bit code on TRIM0 to TRIM4 corrects once in
 production at 27 C. A higher code adds capacitance to every integrating node and lowers the corner. The
-tester applies two tones, 10 MHz and 50 MHz, and compares the gain ratio |H(50 MHz)| / |H(10 MHz)| with
+tester applies two tones, 10 MHz and 50 MHz, and compares the gain ratio ``|H(50 MHz)| / |H(10 MHz)|`` with
 -3.01 dB, the ratio of a fourth-order Butterworth response at its own corner (the 10 MHz gain of a 50 MHz
 Butterworth lies within 0.0001 dB of its DC gain).
 
