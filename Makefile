@@ -125,13 +125,13 @@ hd3-sweep: $(PYTHON) $(LAYOUT)
 	@for pair in $(HD3_CORNERS); do \
 		corner=$${pair%%:*}; vdd=$${pair##*:}; \
 		signoff sim $(CONFIG) distortion --corner $$corner --at tone_mvpp=$(HD3_AMPLITUDES) --at vdd=$$vdd \
-			-j $(HD3_JOBS) --out build/hd3/$$corner || true; \
+			--at vicm=1.0 -j $(HD3_JOBS) --out build/hd3/$$corner || true; \
 	done
 	$(MAKE) hd3-table
 
 hd3-table: $(PYTHON)
 	$(PYTHON) -m espgmc.sheet hd3 $(HD3_CSV) $(wildcard build/hd3/tt build/hd3/ss_cold build/hd3/ff_hot) \
-		--command "make hd3-sweep: signoff sim $(CONFIG) distortion --corner CORNER --at tone_mvpp=$(HD3_AMPLITUDES) --at vdd=VDD for CORNER:VDD in $(HD3_CORNERS)"
+		--command "make hd3-sweep: signoff sim $(CONFIG) distortion --corner CORNER --at tone_mvpp=$(HD3_AMPLITUDES) --at vdd=VDD --at vicm=1.0 for CORNER:VDD in $(HD3_CORNERS)"
 	$(PYTHON) -m espgmc.plots doc/plots --hd3 $(HD3_CSV) --only hd3
 
 datasheet-tables: $(PYTHON)

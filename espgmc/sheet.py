@@ -38,6 +38,12 @@ CHARACTERISTICS = {
     "trim_reach_high_margin": ("-3 dB frequency at code 0", "27 C, 1% beyond 50 MHz"),
     "trim_reach_low_margin": ("-3 dB frequency at code 31", "27 C, 1% beyond 50 MHz"),
     "trim_procedure": ("Two-tone trim against the 32-code sweep", "ss_cold and ff_hot"),
+    "dc_gain_input_cm": ("DC gain", "input common mode 0.9 and 1.1 V, code 16"),
+    "hd3_input_cm": ("HD3", "input common mode 0.9 and 1.1 V, 300 mVpp, trimmed"),
+    "wake_input_cm": ("Settling error 200 ns after enable", "input common mode 0.9 and 1.1 V"),
+    "corner_frequency_input_cm": ("-3 dB frequency error from 50 MHz", "input common mode 0.9 and 1.1 V, trimmed at 1.0 V"),
+    "cm_offset": ("Node common-mode offset from VCM", "every integrating node, at rest"),
+    "vcm_sigma": ("VCM sigma over mismatch", ""),
 }
 
 # rows that show the design works inside, kept out of the user's table
@@ -50,6 +56,8 @@ INTERNAL = {
     "model_agreement": ("Model against transistors, trimmed -3 dB frequency", ""),
     "section_peaking": ("Peaking of the first section", "trimmed code"),
     "trim_step_model": ("Largest trim step of the model", "27 C"),
+    "cm_loops_open_loop_stable": ("Open-loop right-half-plane poles of the common-mode loops", "each loop cut"),
+    "cm_master_stability": ("Master common-mode loop phase margin", ""),
 }
 
 
@@ -433,7 +441,7 @@ def hd3_points(runs):
             missing = {"tone_mvpp", "hd3_dbc", "trim_code"} - figures.keys()
             if missing:
                 raise SheetError(f"{folder}/command.log: no {', '.join(sorted(missing))}")
-            points.append({"corner": folder.name.split("_tone_")[0].split("_vdd_")[0],
+            points.append({"corner": folder.name.split("_vicm_")[0].split("_tone_")[0].split("_vdd_")[0],
                            "tone_mvpp": figures["tone_mvpp"], "hd3_dbc": figures["hd3_dbc"],
                            "trim_code": int(figures["trim_code"]), "run": str(folder),
                            "source": netlist_source(run, "distortion")})
