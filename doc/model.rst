@@ -265,17 +265,17 @@ Code sweep and trim yield
 ``make model-runs`` runs the model bench with ``ESPGMC_MODEL_TEMPS=0,27,85`` at tt, ss_cold, ff_hot and
 the two transistor-against-passive crossings (slow devices with low passives, fast devices with high
 passives, both at 27 C and 1.8 V), and the ``gm`` and ``celloffset`` benches over 30 mismatch samples at
-tt. It took 5 min 44 s on five jobs. At the crossings the model agrees with the transistors within 0.39%
-(code 29) and 0.13% (code 3).
+tt. On the circuits of the fourth release it took 7 min 52 s on four jobs. At the crossings the model
+agrees with the transistors within 0.33% (code 28) and 0.05% (code 2).
 
 ``make code-sweep`` (``espgmc/sweep.py``) writes the model's corner at every code, corner and temperature
-into ``doc/code_sweep.csv``. The largest step is 1.94% (fast devices with high passives, 0 C) and every
-step is below 2%. Code 0 reaches 50 MHz at every corner at 27 C (50.38 MHz at ss_cold), and code 31 does
-everywhere but ff_hot, where the model reads 50.11 MHz against 49.92 MHz on the transistors.
+into ``doc/code_sweep.csv``. The largest step is 1.95% (fast devices with high passives, 27 C) and every
+step is below 2%. At 27 C code 0 reaches 50 MHz at every corner (50.96 MHz at ss_cold) and so does
+code 31 (49.15 MHz at ff_hot).
 
 ``make trim-yield`` (``espgmc/yieldmc.py``) draws 10,000 dies for each corner and for the process square.
-A die takes the reference's global error (sigma/mean of Gm R over the gm samples, 0.32%) on every
-transconductor, its own Gm error on each cell (0.30%, the sigma of the unit cell's Gm, which holds the
+A die takes the reference's global error (sigma/mean of Gm R over the gm samples, 0.25%) on every
+transconductor, its own Gm error on each cell (0.27%, the sigma of the unit cell's Gm, which holds the
 reference's share as well) and its own offset on each cell (the celloffset sigmas). The process population
 draws the transistor and passive corners as independent normal variables with the outer corners at three
 sigma, and blends every parameter between the four outer corner runs as centre + a t + b r + c t r, with
@@ -286,20 +286,19 @@ Capacitor mismatch is not drawn, and the supply of each corner run goes with it.
 | Population  | Code within reach | Corner within 10%,       | Offset within   |
 |             |                   | 0 to 85 C                | 15 mV           |
 +=============+===================+==========================+=================+
-| tt          | 100%              | 100%                     | 100%            |
+| tt          | 100%              | 100%                     | 99.98%          |
 +-------------+-------------------+--------------------------+-----------------+
-| ss_cold     | 92.19%            | 100%                     | 100%            |
+| ss_cold     | 100%              | 100%                     | 100%            |
 +-------------+-------------------+--------------------------+-----------------+
-| ff_hot      | 34.64%            | 100%                     | 100%            |
+| ff_hot      | 100%              | 100%                     | 100%            |
 +-------------+-------------------+--------------------------+-----------------+
-| ss_rc_low   | 99.92%            | 100%                     | 100%            |
+| ss_rc_low   | 100%              | 100%                     | 99.99%          |
 +-------------+-------------------+--------------------------+-----------------+
-| ff_rc_high  | 100%              | 100%                     | 100%            |
+| ff_rc_high  | 100%              | 100%                     | 99.98%          |
 +-------------+-------------------+--------------------------+-----------------+
-| process     | 99.93%            | 100%                     | 100%            |
+| process     | 99.9%             | 100%                     | 99.99%          |
 +-------------+-------------------+--------------------------+-----------------+
 
-The reach misses at ff_hot and ss_cold are the ends of the bank meeting 50 MHz within the reference's
-scatter; the nearest code then lies within about 0.5% of 50 MHz and the corner row holds on every die.
-The worst corner error from 0 to 85 C is 6.3% (ss_cold) and the largest output offset 14.4 mV (slow
-devices with low passives).
+Every die of the five corner populations has a code within reach, and 99.9% of the process population.
+The worst corner error
+from 0 to 85 C is 4.1% (ss_cold) and the largest output offset 17.3 mV (tt).
