@@ -1,16 +1,18 @@
 .subckt espgmc_cmfb P N VCM CMC VBN CML PD VDD VSS
 
 * sense legs
-xsenp VDD P ep VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; wide, the node pair sets the tail voltage
-xsenn VDD N en VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The sense and reference legs are lvt alike. At ff and 85 C the standard device's vgs left the
+* tail about 45 mV above vdsat, and the lvt step gives it about 0.11 V more.
+xsenp VDD P ep VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; wide, the node pair sets the tail voltage
+xsenn VDD N en VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrsenp ep tail VSS sky130_fd_pr__res_high_po w=1 l=10   ; differential range and loop gain
 xrsenn en tail VSS sky130_fd_pr__res_high_po w=1 l=10
 
 * reference legs
 * The reference legs carry about a sixth of the tail at balance and all of it when the
 * nodes are low, so the follower gate falls about 0.8 V on a wake and slews the nodes.
-xrefp gate VCM fp VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrefn gate VCM fn VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrefp gate VCM fp VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrefn gate VCM fn VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrrefp fp tail VSS sky130_fd_pr__res_high_po w=1 l=30   ; a sixth of the tail at balance
 xrrefn fn tail VSS sky130_fd_pr__res_high_po w=1 l=30
 

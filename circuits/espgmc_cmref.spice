@@ -12,12 +12,12 @@ xcm rep CMR cm VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=1.5 ad=3.77 as=3.77 pd=26.
 * amplifier at zero error
 * A device-for-device copy of espgmc_cmfb with both inputs on VCM, without the node clamps.
 * It is written out because a listed cell that held another would carry a second copy of it.
-xasenp VDD VCM aep VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xasenn VDD VCM aen VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xasenp VDD VCM aep VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xasenn VDD VCM aen VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xarsenp aep atail VSS sky130_fd_pr__res_high_po w=1 l=10
 xarsenn aen atail VSS sky130_fd_pr__res_high_po w=1 l=10
-xarefp agate VCM afp VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xarefn agate VCM afn VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xarefp agate VCM afp VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xarefn agate VCM afn VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xarrefp afp atail VSS sky130_fd_pr__res_high_po w=1 l=30
 xarrefn afn atail VSS sky130_fd_pr__res_high_po w=1 l=30
 xataila atail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58

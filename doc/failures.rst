@@ -421,6 +421,51 @@ Estimates of the second section
    sections still agrees. The off-state capacitance of the bank, about 72 fF per side, is over the plan's
    50 fF budget and is listed in ``signoff/pending``.
 
+CMFB tails near triode at ff
+   ``make headroom`` read 47 mV of Vds - Vdsat at ff_hot and 42 mV at ff_hot_lowvdd for the CMFB
+   amplifiers' tails and the tail of their copy in ``espgmc_cmref`` (schematic, development run). The tail
+   sits below the node common mode by the sense follower's Vgs and its resistor's drop, which took 0.73 V
+   of the 0.96 V at ff_hot, and VCM is lowest at the fast corners. The sense and reference legs of the
+   amplifier and of its copy are now ``nfet_01v8_lvt``, both sides alike so that the balance holds. The
+   tails keep 154 mV at ff_hot_lowvdd and 164 mV at ss_cold_rclow (``make headroom`` at those two corners,
+   development run), and the reference legs keep more than 0.7 V.
+
+Open-loop pole of the cut Y1 loop at ff_hot
+   At ff_hot the forward and feedback cells' tails ran 89 and 92 mV above Vdsat with an output conductance
+   of 56 and 53 uS per side at 209 uA, a fortieth of their gm (operating point of the cut ``cmfb`` circuit
+   on the schematic, development run). No damping cell sits on Y1, so with its loop cut the node's common
+   mode sees only the few uS of its loads and cascodes, less a path through X1: a rise of Y1 draws more
+   tail current from X1 through the feedback cell, the X1 loop (22 dB) lets X1 fall a little, and the
+   forward cell's tails then draw less from Y1. That path outweighed the node's own conductance, and
+   ``cmfb`` read ``y1_rhp_poles`` = 1 with the cut Y1 loop at 54.9 dB (development run). The lvt legs
+   above raise the X1 loop gain from 21.7 to 22.0 dB and moved the pole towards the origin, but ``cmfb``
+   then stopped at ff_hot with the Y1 loop phase at -137.8 deg at 1 kHz, the pole still on the right.
+
+Longer level-shift resistor
+   ``xrgate`` and its copy at l = 32 um instead of 26 um raise every amplifier's gain by about 1.2 dB and
+   so lower the X1 node's common-mode impedance. The cut Y1 loop read 48.2 dB with its pole on the left at
+   ff_hot, but the X1 margin fell from 70.6 to 58.0 deg (loop gains of the cut ``cmfb`` circuit on the
+   schematic, development run), and the level sinks, which carry 2.6 uA at ff_hot, would have had to fall
+   to about 0.3 uA, the end of the master loop's range. l = 29 um together with the margin below read
+   41.8 dB and 63.0 deg. Neither was kept, since the margin alone removes the pole.
+
+VCM margin 32 mV higher
+   ``xgr`` at l = 56 um instead of 48 um lifted VCM from 0.960 to 0.992 V at ff_hot and every tail with it.
+   The forward cell's tail conductance fell from 55.7 to 41.4 uS, and the cut Y1 loop read 38.3 dB with
+   its pole on the left (schematic, development run). The CMC loads then kept only 119 mV at
+   ff_hot_lowvdd against the 125 mV of a device on a signal node (``make headroom``, development run), so
+   it was not kept.
+
+VCM margin 16 mV higher
+   ``xgr`` at l = 52 um (about 0.17 V of I R at 27 C) lifts VCM by 16 mV at ff_hot, and the forward and
+   feedback tails' conductance falls to 47.5 and 46.6 uS. With the lvt legs, ``cmfb`` reads
+   ``y1_rhp_poles`` = 0 at the five corners, with the cut Y1 loop at 42.6 dB at ff_hot, the node common mode
+   within -5.9 and +7.3 mV of VCM, the fast loops' margin 67.8 deg or more and the master loop's 58.4 deg
+   or more (development run). The CMC loads keep 140 mV at ff_hot_lowvdd, 15 mV above the rule of a
+   device on a signal node (``make headroom``, development run). ``dc`` reads -0.21 dB at ff_hot_lowvdd and
+   -0.01 dB at ss_cold_rclow, ``response`` 0.13 dB of deviation at tt, ``wake`` 0.76% at ss_cold, and the
+   first section's peaking 2.86 to 3.04 dB (``signoff run`` of the drawn section). This is kept.
+
 HD3 stretch, fourth release
 ---------------------------
 
