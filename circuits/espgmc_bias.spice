@@ -77,8 +77,8 @@ xdc VBC VBC xc VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 
 xlc xc xc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ puts cf source near 0.58 V
 
 * vcm replica
-* The amplifier moves vcm until the replica tail drain sits at tref, about 100 mV above the tail's
-* vdsat fast and hot at 1.62 V and up to 125 mV slow and cold.
+* The amplifier moves vcm until the replica tail drain sits at tref, 85 mV above the tail's
+* vdsat fast and hot at 1.62 V and up to 115 mV slow and cold.
 xcr VDD VBC xr VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 cf
 xpr xr VCM tail VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 pf, gate on vcm, where the cmfb bench cuts the loop
 xtr tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 tf
@@ -92,12 +92,9 @@ xrb2 rb VSS VSS sky130_fd_pr__res_high_po w=0.5 l=59.2
 * over the tail copy xgb leaves tref at I R plus the std-lvt threshold step less xga's body
 * effect. The I R grows with temperature by less than the tails' vdsat, so the margin is
 * largest cold.
-* xgr is 4 um longer than the headroom alone needs. At ff_hot the tails' output conductance
-* otherwise passed enough of the input common mode to give the first section's cut Y1 loop a
-* right-half-plane pole.
 xrgs VDD sgs VDD sky130_fd_pr__res_high_po w=2 l=14 $ 2 lf resistors
 xgs g pm sgs VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 lf, its mismatch moves tref
-xgr g gd VSS sky130_fd_pr__res_high_po w=4 l=52 $ margin, about 0.17 V at 27 C
+xgr g gd VSS sky130_fd_pr__res_high_po w=4 l=48 $ margin, about 0.16 V at 27 C
 xgd gd gd VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 tf at 2 lf
 xga VDD g tref VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1 tf, lvt
 xgb tref VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1 tf

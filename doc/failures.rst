@@ -439,7 +439,10 @@ Open-loop pole of the cut Y1 loop at ff_hot
    forward cell's tails then draw less from Y1. That path outweighed the node's own conductance, and
    ``cmfb`` read ``y1_rhp_poles`` = 1 with the cut Y1 loop at 54.9 dB (development run). The lvt legs
    above raise the X1 loop gain from 21.7 to 22.0 dB and moved the pole towards the origin, but ``cmfb``
-   then stopped at ff_hot with the Y1 loop phase at -137.8 deg at 1 kHz, the pole still on the right.
+   then stopped at ff_hot with the Y1 loop phase at -137.8 deg at 1 kHz, the pole still on the right. The
+   bench took that phase for positive feedback because its sweep started at 1 kHz, near the pole. It now
+   sweeps from 1 Hz and reads the loop at ff_hot with 76.7 dB at 1 Hz, ``y1_rhp_poles`` = 1 and 83.4 deg of
+   margin (development run).
 
 Longer level-shift resistor
    ``xrgate`` and its copy at l = 32 um instead of 26 um raise every amplifier's gain by about 1.2 dB and
@@ -464,7 +467,10 @@ VCM margin 16 mV higher
    or more (development run). The CMC loads keep 140 mV at ff_hot_lowvdd, 15 mV above the rule of a
    device on a signal node (``make headroom``, development run). ``dc`` reads -0.21 dB at ff_hot_lowvdd and
    -0.01 dB at ss_cold_rclow, ``response`` 0.13 dB of deviation at tt, ``wake`` 0.76% at ss_cold, and the
-   first section's peaking 2.86 to 3.04 dB (``signoff run`` of the drawn section). This is kept.
+   first section's peaking 2.86 to 3.04 dB (``signoff run`` of the drawn section). It was not kept: with
+   VCM 16 mV higher the unit cell's pair keeps less drain room under VBC, and ``gm`` read Gm R 0.60703 at
+   ss_cold_rclow for the cell at VCM, below the 0.6073 of ``gm_tracking`` (development run). The
+   target stays at l = 48 um, the lvt legs stay, and the cut Y1 loop keeps its pole at ff_hot.
 
 HD3 stretch, fourth release
 ---------------------------

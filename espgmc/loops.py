@@ -25,7 +25,7 @@ CMREF_CELL = "espgmc_cmref"
 MASTER_DEVICE = "xcm"
 COPY_FOLLOWER = "xafollow"
 CODES = (0, 31)
-SWEEP = "ac dec 40 1e3 3e9"
+SWEEP = "ac dec 40 1 3e9"
 CM_TOLERANCE_V = 0.25
 
 
