@@ -265,13 +265,13 @@ Code sweep and trim yield
 ``make model-runs`` runs the model bench with ``ESPGMC_MODEL_TEMPS=0,27,85`` at tt, ss_cold, ff_hot and
 the two transistor-against-passive crossings (slow devices with low passives, fast devices with high
 passives, both at 27 C and 1.8 V), and the ``gm`` and ``celloffset`` benches over 30 mismatch samples at
-tt. On the circuits of the fourth release it took 7 min 52 s on four jobs. At the crossings the model
+tt. On the circuits of the fourth release it took 7 min 51 s on four jobs. At the crossings the model
 agrees with the transistors within 0.33% (code 28) and 0.05% (code 2).
 
 ``make code-sweep`` (``espgmc/sweep.py``) writes the model's corner at every code, corner and temperature
 into ``doc/code_sweep.csv``. The largest step is 1.95% (fast devices with high passives, 27 C) and every
-step is below 2%. At 27 C code 0 reaches 50 MHz at every corner (50.96 MHz at ss_cold) and so does
-code 31 (49.15 MHz at ff_hot).
+step is below 2%. At 27 C code 0 reaches 50 MHz at every corner (51.00 MHz at ss_cold) and so does
+code 31 (49.18 MHz at ff_hot).
 
 ``make trim-yield`` (``espgmc/yieldmc.py``) draws 10,000 dies for each corner and for the process square.
 A die takes the reference's global error (sigma/mean of Gm R over the gm samples, 0.25%) on every
@@ -296,9 +296,9 @@ Capacitor mismatch is not drawn, and the supply of each corner run goes with it.
 +-------------+-------------------+--------------------------+-----------------+
 | ff_rc_high  | 100%              | 100%                     | 99.98%          |
 +-------------+-------------------+--------------------------+-----------------+
-| process     | 99.9%             | 100%                     | 99.99%          |
+| process     | 99.92%            | 100%                     | 99.99%          |
 +-------------+-------------------+--------------------------+-----------------+
 
-Every die of the five corner populations has a code within reach, and 99.9% of the process population.
+Every die of the five corner populations has a code within reach, and 99.92% of the process population.
 The worst corner error
 from 0 to 85 C is 4.1% (ss_cold) and the largest output offset 17.3 mV (tt).
