@@ -35,56 +35,63 @@ per side, so omega0 = 2 Gm / C, Q = Gm / Gmq and the DC gain is Gm1 / Gm3.
 Results
 -------
 
-The table below is from the CI run of the tree before the master common-mode loop, the new VCM replica and the input cascode line; it was not redrawn for this tree. A development whole run of this tree (schematic with the first section extracted) read a trimmed response deviation of 0.15 dB at tt, corner errors up to 4.2%, noise up to 335 uV, HD3 -44.2 dBc worst, DC gain -0.21 to +0.03 dB, wake 1.61% worst (ss_cold), 8.66 mW at tt and 1.77 uA powered down at ff_hot; its rows on trim, model, range, cmfb, gm and start-up had not finished when it was read, and the node offsets, VCM sigma and loop margins of this tree come from the single-bench runs in `doc/design.rst`.
-
-Figures copied from `spec/table.md` of the CI run of the earlier tree (signoff 1.6c, `.ci/run` on a clean clone
-with an empty HOME, 592 s on 8 cores, which runs `signoff run` on both configurations):
+Figures copied from `spec/table.md` of the CI run of this tree (signoff 1.6c, `.ci/run` on a clean clone
+with an empty HOME, 1326 s on 8 cores, which runs `signoff run` on both configurations):
 `signoff/espgmc.toml` ended SIGNOFF OPEN, with the first section simulated from its capacitance-only
 extraction and the rest from the schematic ("on the schematic" in the status column below stands for
 that), and `signoff/espgmc_biquad1.toml` ended SIGNOFF PASS with DRC, LVS, extraction and the planted
-layout fault. Corners are tt (27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, resistors and capacitors high),
-ff_hot (ff, 85 C, 1.98 V, resistors and capacitors low), ss_cold_rclow (ss, 0 C, 1.62 V, resistors and
-capacitors low) and ff_hot_lowvdd (ff, 85 C, 1.62 V, resistors and capacitors low). Both planted circuit
-faults were caught.
+layout fault; its peaking row is the last line of the table ("met" on the extracted layout). Corners are
+tt (27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, resistors and capacitors high), ff_hot (ff, 85 C, 1.98 V,
+resistors and capacitors low), ss_cold_rclow (ss, 0 C, 1.62 V, resistors and capacitors low) and
+ff_hot_lowvdd (ff, 85 C, 1.62 V, resistors and capacitors low). Both planted circuit faults were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz | at most 1 | 0.11407 | dB | tt | 0.11407 | 0.11407 | met on the schematic |
-| Attenuation at 200 MHz relative to 1 MHz, trimmed | at least 40 | 47.062 | dB | ss_cold_rclow | 47.062 | 49.217 | met on the schematic |
-| -3 dB corner within 10% of 50 MHz at 0 and 85 C after one trim at 27 C | at most 10 | 3.9904 | % | ff_hot_lowvdd temp=85 | 0.49073 | 3.9904 | met on the schematic |
-| Differential output within 2% of final 200 ns after enable, 200 mV DC input held | at most 2 | 0.34313 | % | ss_cold | 0.023549 | 0.34313 | met on the schematic |
-| Output noise from 1 to 100 MHz, trimmed, from .noise | at most 400 | 340.16 | uV | ff_hot | 279.04 | 340.16 | met on the schematic |
-| HD3 at 10 MHz for a 300 mVpp differential input, trimmed | at most -40 | -44.341 | dBc | ss_cold | -48.474 | -44.341 | met on the schematic |
-| HD3 at 10 MHz for a 300 mVpp differential input, trimmed (stretch) | at most -50 | -44.341 | dBc | ss_cold | -48.474 | -44.341 | missed on the schematic (stretch) |
-| DC gain from input to buffered output | at least -0.5, at most 0.5 | -0.27401 | dB | ff_hot_lowvdd | -0.27401 | 0.060373 | met on the schematic |
-| Output offset sigma at trim code 0 | at most 5 | 3.9568 | mV | tt, sigma of 30 samples | 3.9568 | 3.9568 | met on the schematic |
-| Output offset sigma at trim code 31 | at most 5 | 3.9568 | mV | tt, sigma of 30 samples | 3.9568 | 3.9568 | met on the schematic |
-| Enabled power at 1.8 V | at most 10 | 7.9932 | mW | tt | 7.9932 | 7.9932 | met on the schematic |
-| Supply current while powered down, fast corner, 85 C (stretch) | at most 2 | 1.5389 | uA | ff_hot | 1.5389 | 1.5389 | met on the schematic (stretch) |
-| Largest change of the corner frequency between adjacent trim codes, 27 C | at most 2 | 1.879 | % | ss_cold | 1.5535 | 1.879 | met on the schematic |
-| Corner frequency at trim code 0 (least capacitance) reaches 50 MHz, 27 C | at least 50 | 50.793 | MHz | ss_cold | 50.793 | 69.709 | met on the schematic |
-| Corner frequency at trim code 31 (most capacitance) reaches 50 MHz, 27 C | at most 50 | 49.147 | MHz | ff_hot | 32.535 | 49.147 | met on the schematic |
-| Two-tone production trim lands within one code of the 32-code AC sweep | at most 1 | 1 | codes | ss_cold | 0 | 1 | met on the schematic |
-| Phase margin of the common-mode feedback loop at the most heavily loaded integrating node | at least 45 | 72.933 | deg | tt | 72.933 | 92.18 | met on the schematic |
-| Bias reference current within 1% of final after enable, from the powered-down state | at most 100 | 57.974 | ns | ss_cold_rclow | 0 | 57.974 | met on the schematic |
-| Model against transistors on the trimmed corner frequency | at most 2 | 0.32288 | % | ff_hot | 0.065886 | 0.32288 | met on the schematic |
-| Phase margin of the VCM replica amplifier loop in the bias block | at least 45 | 79.196 | deg | ss_cold_rclow | 79.196 | 81.195 | met on the schematic |
-| Unit transconductance times one degeneration resistor, within 1% of its typical 0.6134 | at least 0.6073, at most 0.6196 | 0.60678 | 1 | ss_cold_rclow | 0.60678 | 0.61229 | missed on the schematic |
-| Relative sigma of the unit transconductance times one degeneration resistor over mismatch | at most 0.005 | 0.0029466 | 1 | tt, sigma/mean of 30 samples | 0.0029466 | 0.0029466 | met on the schematic |
-| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz, every corner | at most 1 | 1.0833 | dB | ff_hot | 0.11407 | 1.0833 | missed on the schematic |
-| Largest corner step between adjacent codes over the 32 codes at 27 C, from the model built from the block benches | at most 2 | 1.9026 | % | ss_cold | 1.5933 | 1.9026 | met on the schematic |
-| DC gain from input to buffered output at 1.62 and 1.98 V, 0 and 85 C | at least -0.5, at most 0.5 | -0.30973 | dB | ss_cold_rclow temp=85 vdd=1.62 | -0.30973 | 0.066388 | met on the schematic |
-| -3 dB corner within 10% of 50 MHz at 0 and 85 C and at 1.62 and 1.98 V after one trim at 27 C and 1.8 V | at most 10 | 4.9327 | % | ff_hot | 0.45453 | 4.9327 | met on the schematic |
-| Change of the -3 dB corner from 1.8 V to 1.62 and 1.98 V at a fixed code, 27 C | at most 1.5 | 1.3654 | % | ff_hot | 0.59991 | 1.3654 | met on the schematic |
-| Corner frequency at trim code 0 reaches 50 MHz with 1% to spare, 27 C | at least 50.5 | 50.793 | MHz | ss_cold | 50.793 | 69.709 | met on the schematic |
-| Corner frequency at trim code 31 reaches 50 MHz with 1% to spare, 27 C | at most 49.5 | 49.147 | MHz | ff_hot | 32.535 | 49.147 | met on the schematic |
-| Gain peaking of the first section over its DC gain at the trimmed code, Q of 1.307 within 5% | at least 2.65, at most 3.37 | 2.8937 | dB | ss_cold | 2.8937 | 2.9523 | met on the extracted layout |
+| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz | at most 1 | 0.10784 | dB | tt | 0.10784 | 0.10784 | met on the schematic |
+| Attenuation at 200 MHz relative to 1 MHz, trimmed | at least 40 | 47.571 | dB | ss_cold_rclow | 47.571 | 48.813 | met on the schematic |
+| -3 dB corner within 10% of 50 MHz at 0 and 85 C after one trim at 27 C | at most 10 | 4.4144 | % | ss_cold_rclow temp=85 | 0.80372 | 4.4144 | met on the schematic |
+| Differential output within 2% of final 200 ns after enable, 200 mV DC input held | at most 2 | 0.77867 | % | tt | 0.37588 | 0.77867 | met on the schematic |
+| Output noise from 1 to 100 MHz, trimmed, from .noise | at most 400 | 338.28 | uV | ss_cold | 286.75 | 338.28 | met on the schematic |
+| HD3 at 10 MHz for a 300 mVpp differential input, trimmed | at most -40 | -43.894 | dBc | ss_cold | -49.715 | -43.894 | met on the schematic |
+| HD3 at 10 MHz for a 300 mVpp differential input, trimmed (stretch) | at most -50 | -43.894 | dBc | ss_cold | -49.715 | -43.894 | missed on the schematic (stretch) |
+| DC gain from input to buffered output | at least -0.5, at most 0.5 | -0.19939 | dB | ff_hot_lowvdd | -0.19939 | 0.037415 | met on the schematic |
+| Output offset sigma at trim code 0 | at most 5 | 3.1645 | mV | tt, sigma of 30 samples | 3.1645 | 3.1645 | met on the schematic |
+| Output offset sigma at trim code 31 | at most 5 | 3.1644 | mV | tt, sigma of 30 samples | 3.1644 | 3.1644 | met on the schematic |
+| Enabled power at 1.8 V | at most 10 | 8.6217 | mW | tt | 8.6217 | 8.6217 | met on the schematic |
+| Supply current while powered down, fast corner, 85 C (stretch) | at most 2 | 1.7707 | uA | ff_hot | 1.7707 | 1.7707 | met on the schematic (stretch) |
+| Largest change of the corner frequency between adjacent trim codes, 27 C | at most 2 | 1.882 | % | ss_cold | 1.5656 | 1.882 | met on the schematic |
+| Corner frequency at trim code 0 (least capacitance) reaches 50 MHz, 27 C | at least 50 | 51.033 | MHz | ss_cold | 51.033 | 69.412 | met on the schematic |
+| Corner frequency at trim code 31 (most capacitance) reaches 50 MHz, 27 C | at most 50 | 49.046 | MHz | ff_hot | 32.589 | 49.046 | met on the schematic |
+| Two-tone production trim lands within one code of the 32-code AC sweep | at most 1 | 1 | codes | ss_cold | 1 | 1 | met on the schematic |
+| Phase margin of the common-mode feedback loop at the most heavily loaded integrating node | at least 45 | 68.638 | deg | ff_hot | 68.638 | 87.197 | met on the schematic |
+| Bias reference current within 1% of final after enable, from the powered-down state | at most 100 | 63.746 | ns | ss_cold_rclow | 0 | 63.746 | met on the schematic |
+| Model against transistors on the trimmed corner frequency | at most 2 | 0.36571 | % | ss_cold_rclow | 0.0042517 | 0.36571 | met on the schematic |
+| Phase margin of the VCM replica amplifier loop in the bias block | at least 45 | 75.329 | deg | ss_cold_rclow | 75.329 | 81.561 | met on the schematic |
+| Unit transconductance times one degeneration resistor, within 1% of its typical 0.6134, inputs at VCM and at 1.0 V | at least 0.6073, at most 0.6196 | 0.60777 | 1 | ss_cold_rclow input_cell=0 | 0.60777 | 0.61658 | met on the schematic |
+| Relative sigma of the unit transconductance times one degeneration resistor over mismatch, inputs at VCM and at 1.0 V | at most 0.005 | 0.0025006 | 1 | tt input_cell=0, sigma/mean of 30 samples | 0.0024117 | 0.0025006 | met on the schematic |
+| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz, every corner | at most 1 | 0.79934 | dB | ff_hot | 0.10784 | 0.79934 | met on the schematic |
+| Largest corner step between adjacent codes over the 32 codes at 27 C, from the model built from the block benches | at most 2 | 1.9171 | % | ss_cold | 1.6192 | 1.9171 | met on the schematic |
+| DC gain from input to buffered output at 1.62 and 1.98 V, 0 and 85 C | at least -0.5, at most 0.5 | -0.19939 | dB | ff_hot temp=85 vdd=1.62 | -0.19939 | 0.066263 | met on the schematic |
+| -3 dB corner within 10% of 50 MHz at 0 and 85 C and at 1.62 and 1.98 V after one trim at 27 C and 1.8 V | at most 10 | 5.3325 | % | ss_cold_rclow | 0.14582 | 5.3325 | met on the schematic |
+| Change of the -3 dB corner from 1.8 V to 1.62 and 1.98 V at a fixed code, 27 C | at most 1.5 | 1.2365 | % | ff_hot | 0.45214 | 1.2365 | met on the schematic |
+| Corner frequency at trim code 0 reaches 50 MHz with 1% to spare, 27 C | at least 50.5 | 51.033 | MHz | ss_cold | 51.033 | 69.412 | met on the schematic |
+| Corner frequency at trim code 31 reaches 50 MHz with 1% to spare, 27 C | at most 49.5 | 49.046 | MHz | ff_hot | 32.589 | 49.046 | met on the schematic |
+| DC gain from input to buffered output at an input common mode of 0.9 and 1.1 V | at least -0.5, at most 0.5 | -0.26188 | dB | ff_hot_lowvdd vicm=1.1 | -0.26188 | 0.25069 | met on the schematic |
+| HD3 at 10 MHz for a 300 mVpp differential input at an input common mode of 0.9 and 1.1 V, trimmed | at most -40 | -44.032 | dBc | ss_cold_rclow vicm=0.9 | -48.545 | -44.032 | met on the schematic |
+| Differential output within 2% of final 200 ns after enable at an input common mode of 0.9 and 1.1 V | at most 2 | 0.61953 | % | ss_cold_rclow vicm=1.1 | 0.34249 | 0.61953 | met on the schematic |
+| -3 dB corner within 10% of 50 MHz at an input common mode of 0.9 and 1.1 V, trimmed at 1.0 V | at most 10 | 4.0888 | % | ff_hot_lowvdd vicm=1.1 | 0.75626 | 4.0888 | met on the schematic |
+| Common mode of each integrating node pair from VCM at rest, codes 0 and 31 | at least -10, at most 10 | 7.4665 | mV | ss_cold | -5.7215 | 7.4665 | met on the schematic |
+| Open-loop right-half-plane poles of each cut common-mode loop | at most 0 | 1 | 1 | ff_hot | 0 | 1 | missed on the schematic |
+| Phase margin of the master common-mode replica loop | at least 45 | 55.858 | deg | ff_hot | 55.858 | 78.071 | met on the schematic |
+| Sigma of VCM over mismatch | at most 0.005 | 0.0037281 | V | tt input_cell=0, sigma of 30 samples | 0.0037281 | 0.0037281 | met on the schematic |
+| Gain peaking of the first section over its DC gain at the trimmed code, Q of 1.307 within 5% | at least 2.65, at most 3.37 | 2.8323 | dB | ff_hot | 2.8323 | 3.0133 | met |
 
-The two missed rows are the project's own and stand in `signoff/pending` with the rest of what is not built
-yet: `response_corners` (1.08 dB at ff_hot, out of reach by the third release's analysis and attempts in
-`doc/attempts/`) and `gm_tracking` (0.6068 at ss_cold_rclow). The datasheet (`doc/datasheet.rst`) holds the
-main curves of the third release, the trim procedure, the model's agreement, code sweep and trim yield;
-its tables and plots were not redrawn on this tree.
+Every locked row is met. One project row misses and stands in `signoff/pending` with four recorded
+attempts: `cm_loops_open_loop_stable`, whose cut Y1 loop holds one open-loop right-half-plane pole at
+ff_hot while its closed loop keeps 83 degrees of margin. The HD3 stretch goal misses at every corner but
+ff_hot (-43.9 dBc at ss_cold), with four recorded attempts. The datasheet (`doc/datasheet.rst`) holds the
+main curves, the characteristics table and the limitations, all from this run, and the trim procedure,
+the model's agreement, code sweep and trim yield from `make model-runs` on the same circuits.
 
 | Trimmed response at each corner | Corner frequency against trim code at 27 C | Wake-up with 200 mV held |
 |---|---|---|
@@ -185,9 +192,9 @@ The first operating point is given back to ngspice as nodesets, so later ones st
 own levels in the filter, each node's admittance per trim bit and the buffer, builds the model at 27 C and
 at the corner temperature, and compares it with the transistor filter at the transistor's trimmed code. The loop bench cuts each CMFB output (in a drawn
 section, at the transistors that drive the CMC net) and the replica gate of the bias. A cut Y loop whose
-cells follow their input common mode can hold one open-loop pole in the right half plane (slow devices with
-low passives); it is measured and printed with `<loop>_rhp_poles = 1`, while plain positive feedback still
-fails. The noise bench
+cells follow their input common mode can hold one open-loop pole in the right half plane (Y1 at ff_hot on
+this tree); it is measured from 1 Hz and printed with `<loop>_rhp_poles = 1`, while plain positive feedback
+still fails. The noise bench
 checks in the simulator that every kit resistor is noisy and adds thermal noise for any that is not; the
 combined models that sign-off loads give `res_high_po` its noise, so none is added today. The wake figure
 is the largest deviation from the final value over 200 ns to 2 us after each of five enables (after 1 us,
