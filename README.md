@@ -88,8 +88,8 @@ ff_hot_lowvdd (ff, 85 C, 1.62 V, resistors and capacitors low). Both planted cir
 
 Every locked row is met. One project row misses and stands in `signoff/pending` with four recorded
 attempts: `cm_loops_open_loop_stable`, whose cut Y1 loop holds one open-loop right-half-plane pole at
-ff_hot while its closed loop keeps 83 degrees of margin. The HD3 stretch goal misses at every corner but
-ff_hot (-43.9 dBc at ss_cold), with four recorded attempts. The datasheet (`doc/datasheet.rst`) holds the
+ff_hot while its closed loop keeps 83 degrees of margin. The HD3 stretch goal misses at every corner
+(-43.9 dBc at ss_cold, -49.7 dBc at ff_hot), with four recorded attempts. The datasheet (`doc/datasheet.rst`) holds the
 main curves, the characteristics table and the limitations, all from this run, and the trim procedure,
 the model's agreement, code sweep and trim yield from `make model-runs` on the same circuits.
 
