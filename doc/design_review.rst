@@ -340,9 +340,9 @@ unless another run is named. Findings 42 to 45 concern the layout of the fifth r
    * - 47
      - The replica's fraction of VBN gives the least tail Vds where the tail overdrive is highest.
      - blocker
-     - Not built on this tree; listed in ``signoff/pending`` (``vcm_replica_target``). The tails at
-       l = 2 um gained about 40 mV of margin at ff_hot_lowvdd.
-     - ``dc_gain`` at ff_hot_lowvdd as in finding 34.
+     - The fourth release's VCM replica holds the tail at its saturation voltage plus an I R margin (see
+       finding 54).
+     - ``make headroom``: the filter's tails keep 84 mV or more at the five corners.
    * - 48
      - Reach margins and the 2% step compete for the same span.
      - blocker
@@ -356,10 +356,59 @@ unless another run is named. Findings 42 to 45 concern the layout of the fifth r
    * - 50
      - The HD3 widening moves Gm R.
      - major
-     - The widening was not made.
-     - ``hd3_stretch`` -44.3 dBc worst.
+     - The widening was tried four times in the fourth release and not kept.
+     - ``hd3_stretch`` -43.9 dBc worst (CI run of the fourth release).
    * - 51
      - Lower load overdrive raises VBP's gate charge and the load noise.
      - major
      - Loads at l = 2 um with about the third release's gate area; noise rebudgeted.
      - ``wake`` as finding 36; ``noise`` 335 to 340 uV.
+
+Review of the fourth release, first part
+----------------------------------------
+
+Figures in this part come from the CI run of the fourth release's final tree (``.ci/run`` on a clean
+clone, schematic with the first section extracted) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure
+   * - 52
+     - The input common mode was fixed at 1.0 V, and at 1.1 V the first section's input pair kept 37 mV
+       above Vdsat at ff_hot_lowvdd with its cascode gate on VBC.
+     - blocker
+     - A separate cascode line VBCI, 0.1 V above VBC (``espgmc_vbci``), for the first section's input cell;
+       decks and trimmed benches take ``vicm``.
+     - ``dc_gain_input_cm`` -0.26 to +0.25 dB, ``hd3_input_cm`` -44.0 dBc worst, ``wake_input_cm`` 0.62%
+       worst, ``corner_frequency_input_cm`` 4.09% worst; the input pair keeps 248 mV above Vdsat at rest at
+       ff_hot_lowvdd and 1.0 V (``make headroom``).
+   * - 53
+     - The node common mode missed VCM by -83 to +104 mV, because each CMFB amplifier's level did not
+       follow what the CMC loads need.
+     - major
+     - A master loop in ``espgmc_cmref`` (quarter-size replica, copy of the CMFB amplifier, comparator on
+       CML) sets the level of every amplifier.
+     - ``cm_offset`` -5.7 to +7.5 mV; ``cm_master_stability`` 55.9 deg worst (ff_hot);
+       ``cmfb_stability`` 68.6 deg worst.
+   * - 54
+     - VCM's sigma was 20.8 mV and its target a fraction of VBN.
+     - major
+     - An lvt PMOS pair directly on the replica tail and a target of the tail's saturation voltage plus
+       an I R margin.
+     - ``vcm_sigma`` 3.73 mV; ``make headroom`` (development run): every tail 84 mV or more, above the
+       61.2 mV of 50 mV plus three sigma, and the CMFB tails, on lvt sense and reference legs, 154 mV or
+       more.
+   * - 55
+     - A cut Y loop held an open-loop right-half-plane pole.
+     - major
+     - Headroom restored (53, 54) removed it at ss_cold_rclow. The Y1 loop keeps one at ff_hot, where the
+       forward and feedback tails' output conductance closes positive feedback through X1; four attempts
+       are in the failure notes, and the loop bench now sweeps from 1 Hz to count such a pole.
+     - ``cm_loops_open_loop_stable`` 1 at ff_hot (Y1), 0 elsewhere, in ``signoff/pending``; the closed
+       Y1 loop keeps 83.4 deg.
