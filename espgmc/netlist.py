@@ -62,10 +62,12 @@ def parse(text):
             fields = line.split()
             ports = [token for token in fields[2:] if "=" not in token]
             current = Subckt(fields[1].lower(), ports)
-            if current.name in cells:
-                raise ValueError(f"subcircuit {fields[1]} is defined twice")
-            cells[current.name] = current
         elif word == ".ends":
+            # a schematic run can carry a child cell twice; a copy with other ports or instances is an error
+            if current is not None:
+                if current.name in cells and cells[current.name] != current:
+                    raise ValueError(f"subcircuit {current.name} is defined twice, differently")
+                cells.setdefault(current.name, current)
             current = None
         elif current is not None and word.startswith("x"):
             current.instances.append(parse_instance(line))

@@ -270,3 +270,15 @@ def test_cmfb_prints_each_loop_once_with_its_largest_offset(order):
     assert printed["cm_offset_mv"] == pytest.approx([-12.5, -12.5, -12.5, -2.0])
     assert printed["rhp_poles"] == [0, 0, 1, 0]
     assert figures["x2_rhp_poles"] == 1
+
+
+def test_parse_accepts_an_identical_second_copy():
+    cell = ".subckt a p n\nx1 p n b\n.ends a\n"
+    assert list(netlist.parse(cell + cell)) == ["a"]
+
+
+def test_parse_rejects_a_differing_second_copy():
+    first = ".subckt a p n\nx1 p n b\n.ends a\n"
+    second = ".subckt a p n\nx1 n p b\n.ends a\n"
+    with pytest.raises(ValueError, match="defined twice"):
+        netlist.parse(first + second)
