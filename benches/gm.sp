@@ -28,6 +28,7 @@ vfix fix 0 1.0
 rsp1 sp1 inp1 200
 rsn1 sn1 inn1 200
 xinput vbn vbci pd vdd 0 espgmc_vbci
+.param input_cell=0
 vpick pick 0 {input_cell}
 
 * outputs held at vcm, cmc on the fixed load line

@@ -308,13 +308,14 @@ unless another run is named. Findings 42 to 45 concern the layout of the fifth r
    * - 37
      - VCM sigma of 20.8 mV over the ``gm`` bench's samples.
      - major
-     - Not built on this tree; listed in ``signoff/pending`` (``vcm_sigma``).
-     - About 20 mV at every corner (30 samples of ``gm``).
+     - The VCM replica of the fourth release (finding 54).
+     - ``vcm_sigma`` 3.73 mV over 30 samples at tt (CI run of the fourth release).
    * - 38
      - The ``gm`` bench drives the cell at 1.0 V instead of VCM.
      - major
-     - Not built on this tree; listed in ``signoff/pending`` (``gm_bench_at_vcm``).
-     - ``gm_tracking`` 0.6068 to 0.6123 at 1.0 V, missed at ss_cold_rclow.
+     - The ``gm`` bench drives the cell from VCM (``input_cell`` = 0) and the input cell at 1.0 V on its
+       own cascode line (``input_cell`` = 1).
+     - ``gm_tracking`` 0.6078 to 0.6166 over both cases and five corners (CI run of the fourth release).
    * - 39
      - Trim reach margins of +0.8% and -0.16%.
      - major
@@ -352,7 +353,8 @@ unless another run is named. Findings 42 to 45 concern the layout of the fifth r
      - Code-0 reach with fast transistors and high passives is in no corner of the lock.
      - major
      - ``ff_rc_high_low`` added to the crossing set.
-     - Not rerun on this tree (``crossing_runs`` in ``signoff/pending``).
+     - ``make crossings`` on the final circuits of the fourth release: code 0 reaches 51.65 MHz with fast
+       devices and high passives at 1.62 V.
    * - 50
      - The HD3 widening moves Gm R.
      - major
