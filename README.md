@@ -36,7 +36,7 @@ Results
 -------
 
 Figures copied from `spec/table.md` of the CI run of this tree (signoff 1.6c, `.ci/run` on a clean clone
-with an empty HOME, 1326 s on 8 cores, which runs `signoff run` on both configurations):
+with an empty HOME, 1259 s on 8 cores, which runs `signoff run` on both configurations):
 `signoff/espgmc.toml` ended SIGNOFF OPEN, with the first section simulated from its capacitance-only
 extraction and the rest from the schematic ("on the schematic" in the status column below stands for
 that), and `signoff/espgmc_biquad1.toml` ended SIGNOFF PASS with DRC, LVS, extraction and the planted
