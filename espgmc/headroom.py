@@ -82,26 +82,10 @@ def walk(cells, name, path, binding):
             yield from walk(cells, instance.cell.lower(), where, nodes)
 
 
-def _blocks(text):
-    """The text cut before every .subckt line, so that each piece holds one subcircuit."""
-    pieces = [[]]
-    for line in text.splitlines():
-        if line.strip().lower().startswith(".subckt"):
-            pieces.append([])
-        pieces[-1].append(line)
-    return ["\n".join(piece) for piece in pieces]
-
-
 def devices(texts, deck):
     """Grouped MOS of the filter and the set of signal nets, from the netlist texts and the bench deck."""
-    cells = {}
-    for text in texts:
-        for block in _blocks(text):
-            for name, cell in netlist.parse(block).items():
-                # a schematic of a section repeats its children; the copies must agree
-                if name in cells and cells[name] != cell:
-                    raise ValueError(f"two different subcircuits {name}")
-                cells[name] = cell
+    # a schematic of a section repeats its children, and the copies must agree
+    cells = netlist.parse_all(texts)
     tops = [instance for instance in netlist.top_level(deck).instances if instance.cell.lower() == "espgmc"]
     if len(tops) != 1 or "espgmc" not in cells:
         raise ValueError("the bench deck must hold exactly one instance of espgmc")

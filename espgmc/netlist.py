@@ -62,15 +62,25 @@ def parse(text):
             fields = line.split()
             ports = [token for token in fields[2:] if "=" not in token]
             current = Subckt(fields[1].lower(), ports)
+            cells.setdefault(current.name, current)
         elif word == ".ends":
-            # a schematic run can carry a child cell twice; a copy with other ports or instances is an error
-            if current is not None:
-                if current.name in cells and cells[current.name] != current:
-                    raise ValueError(f"subcircuit {current.name} is defined twice, differently")
-                cells.setdefault(current.name, current)
+            # a schematic run can carry a child cell twice, and the copies must agree
+            if current is not None and cells[current.name] != current:
+                raise ValueError(f"two different subcircuits {current.name}")
             current = None
         elif current is not None and word.startswith("x"):
             current.instances.append(parse_instance(line))
+    return cells
+
+
+def parse_all(texts):
+    """Every subcircuit of several texts; a cell given twice must be the same both times."""
+    cells = {}
+    for text in texts:
+        for name, cell in parse(text).items():
+            if name in cells and cells[name] != cell:
+                raise ValueError(f"two different subcircuits {name}")
+            cells.setdefault(name, cell)
     return cells
 
 

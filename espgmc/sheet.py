@@ -14,6 +14,9 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_rclow", "ff_hot_lowvdd"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
+# a run folder is named by its corner, then by each parameter set with --at
+_RUN_PARAMETER = re.compile(r"_(?:tone_mvpp|vdd|vicm|temp)_")
+
 # rows a user of the filter reads, in datasheet wording
 CHARACTERISTICS = {
     "response_typical": ("Passband deviation from the 50 MHz Butterworth", "trimmed, 1 to 100 MHz"),
@@ -440,7 +443,7 @@ def hd3_points(runs):
             missing = {"tone_mvpp", "hd3_dbc", "trim_code"} - figures.keys()
             if missing:
                 raise SheetError(f"{folder}/command.log: no {', '.join(sorted(missing))}")
-            points.append({"corner": folder.name.split("_vicm_")[0].split("_tone_")[0].split("_vdd_")[0],
+            points.append({"corner": _RUN_PARAMETER.split(folder.name)[0],
                            "tone_mvpp": figures["tone_mvpp"], "hd3_dbc": figures["hd3_dbc"],
                            "trim_code": int(figures["trim_code"]), "run": str(folder),
                            "source": netlist_source(run, "distortion")})

@@ -280,5 +280,5 @@ def test_parse_accepts_an_identical_second_copy():
 def test_parse_rejects_a_differing_second_copy():
     first = ".subckt a p n\nx1 p n b\n.ends a\n"
     second = ".subckt a p n\nx1 n p b\n.ends a\n"
-    with pytest.raises(ValueError, match="defined twice"):
+    with pytest.raises(ValueError, match="two different subcircuits a"):
         netlist.parse(first + second)
