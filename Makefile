@@ -17,7 +17,7 @@ comma := ,
 space := $(subst ,, )
 CROSSINGS := crossings/espgmc_crossings.toml
 CROSSING_BENCHES := gm startup cmfb trim dc wake response
-CROSSING_CORNERS := ss_hot_low ff_cold_low ss_rc_low ff_rc_high ff_rc_high_low
+CROSSING_CORNERS := ss_hot_low ff_cold_low ss_rc_low ff_rc_high ff_rc_high_low fs_cold_low fs_hot_high ff_rc_high_hot_high
 CROSSING_JOBS ?= $(JOBS)
 
 WHOLE_RUN ?= build/signoff/espgmc

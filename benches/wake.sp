@@ -1,4 +1,4 @@
-espgmc wake-up, code 31, 200 mV held
+espgmc wake-up, code 31 unless set, 200 mV held
 .include circuits/espgmc_biquad2.spice
 .include circuits/espgmc.spice
 
@@ -18,11 +18,13 @@ vin sn 0 {vicm - 0.1}
 rsp sp inp 200
 rsn sn inn 200
 
-vt0 t0 0 {vdd}
-vt1 t1 0 {vdd}
-vt2 t2 0 {vdd}
-vt3 t3 0 {vdd}
-vt4 t4 0 {vdd}
+* trim code, bit k on vdd when set
+.param code=31
+vt0 t0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+vt1 t1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vt2 t2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vt3 t3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vt4 t4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
 
 xdut inp inn outp outn en t0 t1 t2 t3 t4 vdd 0 espgmc
 clp outp 0 150f

@@ -32,6 +32,9 @@ xaclampc CMR apdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 
 * master
 * The replica node is the loop's slow node, set by xcc with xrz for a zero near the crossover.
+* xcc returns to VCM, so the replica node rises with VCM after an enable. Returned to VSS it
+* would wait about 100 ns for the cmc load to charge it, with CML held at the top of its range
+* and every node pair far above VCM.
 * The level sinks span about 1.3 to 10 uA over the corners, and xmo takes a fixed share of the
 * mirror so that the pair stays away from its ends over that span. The loop gain is kept low
 * (long pair, one tail finger) so that xcc stays small and the replica keeps up with the
@@ -44,7 +47,10 @@ xmm CML md VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 xdl CML CML VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; as each level sink
 xmo CML VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=2 ad=1.044 as=1.044 pd=7.78 ps=7.78   ; a quarter of a tail finger
 xrz rep cz VSS sky130_fd_pr__res_high_po w=1 l=25
-xcc VSS cz VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; about 1.4 pF of gate oxide
+xcc cz VCM sky130_fd_pr__cap_mim_m3_1 w=26 l=26   ; about 1.4 pF, bottom plate on vcm
+
+* parasitic estimates
+cbc VCM VSS 100f   ; bottom-plate estimate of xcc
 
 * power-down clamps
 xqc CML PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -56,10 +56,10 @@ ROLES = {
         "xsp": "sink", "xsn": "sink",
     }),
 }
-# power-down clamps, enable inverters and the compensation capacitor carry no current while enabled
+# power-down clamps and enable inverters carry no current while enabled
 IDLE = {
     "espgmc_cmfb": {"xinvp", "xinvn", "xclampc", "xclampp", "xclampn"},
-    "espgmc_cmref": {"xainvp", "xainvn", "xaclampc", "xcc", "xqc", "xqr"},
+    "espgmc_cmref": {"xainvp", "xainvn", "xaclampc", "xqc", "xqr"},
 }
 INPUT_TAG = "input"
 # cells whose OUTP and OUTN are signal nodes
