@@ -476,6 +476,29 @@ VCM margin 16 mV higher
    ss_cold_rclow for the cell at VCM, below the 0.6073 of ``gm_tracking`` (development run). The
    target stays at l = 48 um, the lvt legs stay, and the cut Y1 loop keeps its pole at ff_hot.
 
+Master loop slow after an enable at the top of the supply
+   With slow transistors and high passives at 1.98 V and 0 C the ``wake`` bench read 5.64% at code 31 and
+   14.9% at an input common mode of 0.9 V (development run on the tree before the change). The new row
+   ``wake_range`` (1.62 and 1.98 V, 0 and 85 C) missed there alone, and read 1.90% at the same corner
+   and 85 C. The replica node of ``espgmc_cmref`` starts from VSS, and its 1.4 pF gate-oxide capacitor to
+   VSS was charged only by the replica's CMC load, at about 10 mV/ns, so it reached VCM about 100 ns after
+   the enable. Meanwhile the comparator held CML at the top of its range, where the level sinks draw about
+   seven times their current at rest at that corner, and no amplifier could then pull its nodes down: the
+   X nodes sat at 1.5 to 1.7 V until about 170 ns. Three cuts were run on the first enable alone in a
+   development testbench at ss, high passives, 0 C and 1.62 and 1.98 V, where the old circuit read 0.64%
+   and 5.58%. A third of the capacitor read 0.79% and 0.35% with the loop ringing. An lvt NMOS from VDD
+   to the replica node with its gate on VBC lifted the node only to about 0.7 V and read 0.53% and
+   0.55%. The copy amplifier sensing the replica node instead of VCM read 0.34% and 0.18%, but left the
+   X1 nodes 38 mV above VCM at rest. The capacitor is now a 26 x 26 um ``cap_mim_m3_1`` returned to VCM,
+   so the replica node rises with VCM and the operating point is unchanged. ``wake_range`` reads 0.65%
+   worst (ss_cold, 85 C, 1.98 V) and the locked ``wake`` 0.49% (ss_cold) at code 31. At code 0 they read
+   at most 0.47%, and at the trimmed codes (11, 1, 29, 28 and 29 at tt, ss_cold, ff_hot, ss_cold_rclow
+   and ff_hot_lowvdd) at most 0.58%, every 1.62 and 1.98 V and 0 and 85 C combination included. With the
+   input common mode at 0.9 or 1.1 V the worst is 0.74% (code 31, ss_cold, 85 C, 1.98 V). These are
+   ``signoff sim`` runs of ``wake`` at the five corners, with ``--at code`` for the other codes
+   (development runs). The master loop keeps 54.1 deg at ff_hot and the VCM loop 72.0 deg at
+   ss_cold_rclow (``cmfb``, development run).
+
 HD3 stretch, fourth release
 ---------------------------
 

@@ -162,7 +162,7 @@ is on the pending list, which `signoff/pending` keeps with the figure and reason
 | `range` | command, one trim at 27 C and 1.8 V, then AC at 0 and 85 C and 1.62 and 1.98 V | `fc_error_pct` of each combination, `supply_shift_pct` at 1.62 and 1.98 V against 1.8 V at 27 C |
 | `section` | command, analog configuration | `peaking_db` of the first section over its DC gain at the trimmed code |
 | `dc` | deck `benches/dc.sp` | `gain_db` from a +-50 mV step at code 16 |
-| `wake` | deck `benches/wake.sp`, code 31 | `settle_error_pct`, `power_mw`, `powerdown_ua` |
+| `wake` | deck `benches/wake.sp`, code 31 unless `code` is set | `settle_error_pct`, `power_mw`, `powerdown_ua` |
 | `offset` | deck `benches/offset.sp`, 30 mismatch samples | `offset_mv`, `offset_trimmed_mv` |
 | `gm` | deck `benches/gm.sp`, unit cell with the real bias, inputs at VCM (`input_cell = 0`) or at 1.0 V (`input_cell = 1`) | `gm_us`, `gm_r` (Gm times one degeneration resistor measured in the same run), `vcm_v` |
 | `startup` | deck `benches/startup.sp` | `startup_ns` from an enable edge and from a 10 us supply ramp |
@@ -171,7 +171,8 @@ is on the pending list, which `signoff/pending` keeps with the figure and reason
 The project's own rows are `gm_tracking` (Gm R within 1% of typical at every corner), `gm_reference_sigma`
 (sigma/mean of Gm R over 30 mismatch samples at most 0.5%), `vcm_stability` (at least 45 degrees),
 `response_corners` (the response row at every corner), `trim_step_model` (the model's largest trim step),
-`dc_gain_range` (DC gain within 0.5 dB at 1.62 and 1.98 V and 0 and 85 C), `corner_frequency_range` (the
+`dc_gain_range` (DC gain within 0.5 dB at 1.62 and 1.98 V and 0 and 85 C), `wake_range` (the wake within 2%
+at 1.62 and 1.98 V and 0 and 85 C, at tt, ss_cold, ff_hot and ss_cold_rclow), `corner_frequency_range` (the
 corner within 10% at those four combinations after one trim at 27 C and 1.8 V), `supply_sensitivity` (at
 most 1.5% from 1.8 V to either end of the supply at a fixed code) and `trim_reach_high_margin` and
 `trim_reach_low_margin` (both ends of the trim 1% beyond 50 MHz), `cm_offset` (every node pair within
