@@ -414,3 +414,28 @@ clone, schematic with the first section extracted) unless another run is named.
        are in the failure notes, and the loop bench now sweeps from 1 Hz to count such a pole.
      - ``cm_loops_open_loop_stable`` 1 at ff_hot (Y1), 0 elsewhere, in ``signoff/pending``; the closed
        Y1 loop keeps 83.4 deg.
+
+Review of the operating range after the fourth release
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure
+   * - 56
+     - Slow transistors, high passives, 1.98 V, 0 C: wake 5.64%, the master loop's replica node reaching
+       VCM about 100 ns late.
+     - blocker
+     - Its compensation capacitor returned to VCM.
+     - ``wake_range`` 0.65% worst (CI run).
+   * - 57
+     - The datasheet claimed every characteristic at independent transistor and passive corners; fs and
+       hot fast high-passive corners miss three.
+     - minor
+     - Operating conditions name those cases.
+     - ``make crossings``.

@@ -265,7 +265,7 @@ Code sweep and trim yield
 ``make model-runs`` runs the model bench with ``ESPGMC_MODEL_TEMPS=0,27,85`` at tt, ss_cold, ff_hot and
 the two transistor-against-passive crossings (slow devices with low passives, fast devices with high
 passives, both at 27 C and 1.8 V), and the ``gm`` and ``celloffset`` benches over 30 mismatch samples at
-tt. On the circuits of the fourth release it took 7 min 51 s on four jobs. At the crossings the model
+tt. On the circuits of this tree it took 3 min 8 s on eight jobs. At the crossings the model
 agrees with the transistors within 0.33% (code 28) and 0.05% (code 2).
 
 ``make code-sweep`` (``espgmc/sweep.py``) writes the model's corner at every code, corner and temperature

@@ -12,10 +12,10 @@ down between bursts and settles within 200 ns of each enable.
 
 The circuits are hand-written SPICE on the PDK under `$PDK_ROOT/sky130A`. The whole filter is held at
 transistor level at five corners, two of them crossings of slow or fast transistors with low passives at
-1.62 V, over the supply and temperature range for its DC gain and trimmed corner, and over mismatch, with the first section drawn by a
-`klayout.db` script and simulated from its extraction, a Python model built from block benches at each
-corner, the production trim procedure and the datasheet (`doc/datasheet.rst`). Everything not met is
-listed in `signoff/pending`.
+1.62 V, over the supply and temperature range for its DC gain, trimmed corner and wake-up, and over
+mismatch, with the first section drawn by a `klayout.db` script and simulated from its extraction, a Python
+model built from block benches at each corner, the production trim procedure and the datasheet
+(`doc/datasheet.rst`). Everything not met is listed in `signoff/pending`.
 
 Block diagram
 -------------
@@ -36,7 +36,7 @@ Results
 -------
 
 Figures copied from `spec/table.md` of the CI run of this tree (signoff 1.6c, `.ci/run` on a clean clone
-with an empty HOME, 1259 s on 8 cores, which runs `signoff run` on both configurations):
+with an empty HOME, 679 s on 8 cores, which runs `signoff run` on both configurations):
 `signoff/espgmc.toml` ended SIGNOFF OPEN, with the first section simulated from its capacitance-only
 extraction and the rest from the schematic ("on the schematic" in the status column below stands for
 that), and `signoff/espgmc_biquad1.toml` ended SIGNOFF PASS with DRC, LVS, extraction and the planted
@@ -47,44 +47,45 @@ ff_hot_lowvdd (ff, 85 C, 1.62 V, resistors and capacitors low). Both planted cir
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz | at most 1 | 0.10784 | dB | tt | 0.10784 | 0.10784 | met on the schematic |
+| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz | at most 1 | 0.10778 | dB | tt | 0.10778 | 0.10778 | met on the schematic |
 | Attenuation at 200 MHz relative to 1 MHz, trimmed | at least 40 | 47.571 | dB | ss_cold_rclow | 47.571 | 48.813 | met on the schematic |
-| -3 dB corner within 10% of 50 MHz at 0 and 85 C after one trim at 27 C | at most 10 | 4.4144 | % | ss_cold_rclow temp=85 | 0.80372 | 4.4144 | met on the schematic |
-| Differential output within 2% of final 200 ns after enable, 200 mV DC input held | at most 2 | 0.77867 | % | tt | 0.37588 | 0.77867 | met on the schematic |
+| -3 dB corner within 10% of 50 MHz at 0 and 85 C after one trim at 27 C | at most 10 | 4.4146 | % | ss_cold_rclow temp=85 | 0.80347 | 4.4146 | met on the schematic |
+| Differential output within 2% of final 200 ns after enable, 200 mV DC input held | at most 2 | 0.49199 | % | ss_cold | 0.079555 | 0.49199 | met on the schematic |
 | Output noise from 1 to 100 MHz, trimmed, from .noise | at most 400 | 338.28 | uV | ss_cold | 286.75 | 338.28 | met on the schematic |
-| HD3 at 10 MHz for a 300 mVpp differential input, trimmed | at most -40 | -43.894 | dBc | ss_cold | -49.715 | -43.894 | met on the schematic |
-| HD3 at 10 MHz for a 300 mVpp differential input, trimmed (stretch) | at most -50 | -43.894 | dBc | ss_cold | -49.715 | -43.894 | missed on the schematic (stretch) |
+| HD3 at 10 MHz for a 300 mVpp differential input, trimmed | at most -40 | -43.895 | dBc | ss_cold | -49.71 | -43.895 | met on the schematic |
+| HD3 at 10 MHz for a 300 mVpp differential input, trimmed (stretch) | at most -50 | -43.895 | dBc | ss_cold | -49.71 | -43.895 | missed on the schematic (stretch) |
 | DC gain from input to buffered output | at least -0.5, at most 0.5 | -0.19939 | dB | ff_hot_lowvdd | -0.19939 | 0.037415 | met on the schematic |
-| Output offset sigma at trim code 0 | at most 5 | 3.1645 | mV | tt, sigma of 30 samples | 3.1645 | 3.1645 | met on the schematic |
+| Output offset sigma at trim code 0 | at most 5 | 3.1643 | mV | tt, sigma of 30 samples | 3.1643 | 3.1643 | met on the schematic |
 | Output offset sigma at trim code 31 | at most 5 | 3.1644 | mV | tt, sigma of 30 samples | 3.1644 | 3.1644 | met on the schematic |
 | Enabled power at 1.8 V | at most 10 | 8.6217 | mW | tt | 8.6217 | 8.6217 | met on the schematic |
-| Supply current while powered down, fast corner, 85 C (stretch) | at most 2 | 1.7707 | uA | ff_hot | 1.7707 | 1.7707 | met on the schematic (stretch) |
+| Supply current while powered down, fast corner, 85 C (stretch) | at most 2 | 1.7708 | uA | ff_hot | 1.7708 | 1.7708 | met on the schematic (stretch) |
 | Largest change of the corner frequency between adjacent trim codes, 27 C | at most 2 | 1.882 | % | ss_cold | 1.5656 | 1.882 | met on the schematic |
 | Corner frequency at trim code 0 (least capacitance) reaches 50 MHz, 27 C | at least 50 | 51.033 | MHz | ss_cold | 51.033 | 69.412 | met on the schematic |
 | Corner frequency at trim code 31 (most capacitance) reaches 50 MHz, 27 C | at most 50 | 49.046 | MHz | ff_hot | 32.589 | 49.046 | met on the schematic |
 | Two-tone production trim lands within one code of the 32-code AC sweep | at most 1 | 1 | codes | ss_cold | 1 | 1 | met on the schematic |
-| Phase margin of the common-mode feedback loop at the most heavily loaded integrating node | at least 45 | 68.638 | deg | ff_hot | 68.638 | 87.197 | met on the schematic |
+| Phase margin of the common-mode feedback loop at the most heavily loaded integrating node | at least 45 | 68.519 | deg | ff_hot | 68.519 | 87.499 | met on the schematic |
 | Bias reference current within 1% of final after enable, from the powered-down state | at most 100 | 63.746 | ns | ss_cold_rclow | 0 | 63.746 | met on the schematic |
-| Model against transistors on the trimmed corner frequency | at most 2 | 0.36571 | % | ss_cold_rclow | 0.0042517 | 0.36571 | met on the schematic |
-| Phase margin of the VCM replica amplifier loop in the bias block | at least 45 | 75.329 | deg | ss_cold_rclow | 75.329 | 81.561 | met on the schematic |
+| Model against transistors on the trimmed corner frequency | at most 2 | 0.36567 | % | ss_cold_rclow | 0.0045435 | 0.36567 | met on the schematic |
+| Phase margin of the VCM replica amplifier loop in the bias block | at least 45 | 71.98 | deg | ss_cold_rclow | 71.98 | 78.251 | met on the schematic |
 | Unit transconductance times one degeneration resistor, within 1% of its typical 0.6134, inputs at VCM and at 1.0 V | at least 0.6073, at most 0.6196 | 0.60777 | 1 | ss_cold_rclow input_cell=0 | 0.60777 | 0.61658 | met on the schematic |
 | Relative sigma of the unit transconductance times one degeneration resistor over mismatch, inputs at VCM and at 1.0 V | at most 0.005 | 0.0025006 | 1 | tt input_cell=0, sigma/mean of 30 samples | 0.0024117 | 0.0025006 | met on the schematic |
-| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz, every corner | at most 1 | 0.79934 | dB | ff_hot | 0.10784 | 0.79934 | met on the schematic |
+| Trimmed response within 1 dB of a 50 MHz fourth-order Butterworth, 1 to 100 MHz, every corner | at most 1 | 0.79929 | dB | ff_hot | 0.10778 | 0.79929 | met on the schematic |
 | Largest corner step between adjacent codes over the 32 codes at 27 C, from the model built from the block benches | at most 2 | 1.9171 | % | ss_cold | 1.6192 | 1.9171 | met on the schematic |
 | DC gain from input to buffered output at 1.62 and 1.98 V, 0 and 85 C | at least -0.5, at most 0.5 | -0.19939 | dB | ff_hot temp=85 vdd=1.62 | -0.19939 | 0.066263 | met on the schematic |
-| -3 dB corner within 10% of 50 MHz at 0 and 85 C and at 1.62 and 1.98 V after one trim at 27 C and 1.8 V | at most 10 | 5.3325 | % | ss_cold_rclow | 0.14582 | 5.3325 | met on the schematic |
-| Change of the -3 dB corner from 1.8 V to 1.62 and 1.98 V at a fixed code, 27 C | at most 1.5 | 1.2365 | % | ff_hot | 0.45214 | 1.2365 | met on the schematic |
+| Differential output within 2% of final 200 ns after enable at 1.62 and 1.98 V, 0 and 85 C | at most 2 | 0.65032 | % | ss_cold temp=85 vdd=1.98 | 0.038094 | 0.65032 | met on the schematic |
+| -3 dB corner within 10% of 50 MHz at 0 and 85 C and at 1.62 and 1.98 V after one trim at 27 C and 1.8 V | at most 10 | 5.3327 | % | ss_cold_rclow | 0.146 | 5.3327 | met on the schematic |
+| Change of the -3 dB corner from 1.8 V to 1.62 and 1.98 V at a fixed code, 27 C | at most 1.5 | 1.2365 | % | ff_hot | 0.45213 | 1.2365 | met on the schematic |
 | Corner frequency at trim code 0 reaches 50 MHz with 1% to spare, 27 C | at least 50.5 | 51.033 | MHz | ss_cold | 51.033 | 69.412 | met on the schematic |
 | Corner frequency at trim code 31 reaches 50 MHz with 1% to spare, 27 C | at most 49.5 | 49.046 | MHz | ff_hot | 32.589 | 49.046 | met on the schematic |
 | DC gain from input to buffered output at an input common mode of 0.9 and 1.1 V | at least -0.5, at most 0.5 | -0.26188 | dB | ff_hot_lowvdd vicm=1.1 | -0.26188 | 0.25069 | met on the schematic |
-| HD3 at 10 MHz for a 300 mVpp differential input at an input common mode of 0.9 and 1.1 V, trimmed | at most -40 | -44.032 | dBc | ss_cold_rclow vicm=0.9 | -48.545 | -44.032 | met on the schematic |
-| Differential output within 2% of final 200 ns after enable at an input common mode of 0.9 and 1.1 V | at most 2 | 0.61953 | % | ss_cold_rclow vicm=1.1 | 0.34249 | 0.61953 | met on the schematic |
-| -3 dB corner within 10% of 50 MHz at an input common mode of 0.9 and 1.1 V, trimmed at 1.0 V | at most 10 | 4.0888 | % | ff_hot_lowvdd vicm=1.1 | 0.75626 | 4.0888 | met on the schematic |
+| HD3 at 10 MHz for a 300 mVpp differential input at an input common mode of 0.9 and 1.1 V, trimmed | at most -40 | -44.028 | dBc | ss_cold_rclow vicm=0.9 | -48.529 | -44.028 | met on the schematic |
+| Differential output within 2% of final 200 ns after enable at an input common mode of 0.9 and 1.1 V | at most 2 | 0.23169 | % | ss_cold_rclow vicm=1.1 | 0.075519 | 0.23169 | met on the schematic |
+| -3 dB corner within 10% of 50 MHz at an input common mode of 0.9 and 1.1 V, trimmed at 1.0 V | at most 10 | 4.0891 | % | ff_hot_lowvdd vicm=1.1 | 0.756 | 4.0891 | met on the schematic |
 | Common mode of each integrating node pair from VCM at rest, codes 0 and 31 | at least -10, at most 10 | 7.4665 | mV | ss_cold | -5.7215 | 7.4665 | met on the schematic |
 | Open-loop right-half-plane poles of each cut common-mode loop | at most 0 | 1 | 1 | ff_hot | 0 | 1 | missed on the schematic |
-| Phase margin of the master common-mode replica loop | at least 45 | 55.858 | deg | ff_hot | 55.858 | 78.071 | met on the schematic |
+| Phase margin of the master common-mode replica loop | at least 45 | 54.067 | deg | ff_hot | 54.067 | 81.144 | met on the schematic |
 | Sigma of VCM over mismatch | at most 0.005 | 0.0037281 | V | tt input_cell=0, sigma of 30 samples | 0.0037281 | 0.0037281 | met on the schematic |
-| Gain peaking of the first section over its DC gain at the trimmed code, Q of 1.307 within 5% | at least 2.65, at most 3.37 | 2.8323 | dB | ff_hot | 2.8323 | 3.0133 | met |
+| Gain peaking of the first section over its DC gain at the trimmed code, Q of 1.307 within 5% | at least 2.65, at most 3.37 | 2.8322 | dB | ff_hot | 2.8322 | 3.0132 | met |
 
 Every locked row is met. One project row misses and stands in `signoff/pending` with four recorded
 attempts: `cm_loops_open_loop_stable`, whose cut Y1 loop holds one open-loop right-half-plane pole at
