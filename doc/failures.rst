@@ -499,6 +499,16 @@ Master loop slow after an enable at the top of the supply
    (development runs). The master loop keeps 54.1 deg at ff_hot and the VCM loop 72.0 deg at
    ss_cold_rclow (``cmfb``, development run).
 
+Master loop out of range with fs transistors
+   With fast NMOS and slow PMOS transistors (typical passives, 0 C and 1.62 V, 85 C and 1.98 V) ``cmfb``
+   stopped on the master loop with its loop gain below unity at 1 Hz (``make crossings``). The replica's
+   CMC load carries more than the replica's tail needs even with no level current, so the replica node
+   rests 0.28 to 0.58 V above VCM and the comparator sits at the bottom of its range with CML at VSS. The
+   nodes then rest 52 to 130 mV above VCM (wake deck with no input at code 31, development run). The
+   comparator can only add level current, so no sizing of it reaches this case. It is not fixed in this
+   tree, and the datasheet's operating conditions name it. With fast transistors and high passives at
+   85 C and 1.98 V the same loop keeps 33.1 deg (``make crossings``); its cause was not traced.
+
 HD3 stretch, fourth release
 ---------------------------
 
